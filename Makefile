@@ -1,0 +1,27 @@
+# korbal: sizing, benches and sign-off
+PYTHON ?= python3
+CONFIG = signoff/korbal.toml
+
+.PHONY: all test pytest signoff sim sizing clean
+
+all: test
+
+# the README's test command: unit tests, the whole sign-off, then the open items
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# pa at the typical corner, printing its figures
+sim:
+	signoff sim $(CONFIG) pa --corner tt
+
+sizing:
+	$(PYTHON) design/sizing.py
+
+clean:
+	rm -rf build .pytest_cache

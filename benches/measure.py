@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+"""Figures for the korbal benches from ngspice's wrdata and raw files.
+
+Each subcommand prints `name = value` lines for signoff and exits non-zero on
+any input that it cannot read completely.
+"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+F0 = 2.44e9
+POINTS_PER_CYCLE = 256
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata tables
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first column is not time (wr_vecnames and wr_singlescale set?)")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"no column {name}; have {', '.join(sorted(table))}")
+    return table[key]
+
+
+def resample(time, value, start, cycles, freq):
+    """Uniform samples of whole cycles from start, for rectangle-rule integrals."""
+    period = 1 / freq
+    stop = start + cycles * period
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(
+            f"window {start*1e9:.3f}..{stop*1e9:.3f} ns lies outside the data "
+            f"{time[0]*1e9:.3f}..{time[-1]*1e9:.3f} ns")
+    count = int(round(cycles * POINTS_PER_CYCLE))
+    grid = start + np.arange(count) * (period / POINTS_PER_CYCLE)
+    return grid, np.interp(grid, time, value)
+
+
+def last_cycles(time, cycles, freq):
+    return time[-1] - cycles / freq
+
+
+def harmonic(time, value, start, cycles, freq, order):
+    """Complex peak amplitude of one harmonic, from Fourier integrals over whole cycles."""
+    grid, samples = resample(time, value, start, cycles, freq)
+    phase = np.exp(-2j * math.pi * order * freq * grid)
+    return 2 * np.mean(samples * phase)
+
+
+def mean_over(time, value, start, cycles, freq):
+    _, samples = resample(time, value, start, cycles, freq)
+    return float(np.mean(samples))
+
+
+def supply_power(table, supplies, start, cycles, freq):
+    """DC power drawn from each supply: ngspice's source current flows into the + pin."""
+    total = 0.0
+    for volt_name, current_name in supplies:
+        time = column(table, "time")
+        power = -column(table, volt_name) * column(table, current_name)
+        total += mean_over(time, power, start, cycles, freq)
+    return total
+
+
+def dbm(watts):
+    if watts <= 0:
+        raise MeasureError(f"power {watts} W is not positive")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def pa_figures(table, out, supplies, cycles, freq, load, pin_mw):
+    time = column(table, "time")
+    start = last_cycles(time, cycles, freq)
+    v_out = column(table, out)
+    first = abs(harmonic(time, v_out, start, cycles, freq, 1))
+    second = abs(harmonic(time, v_out, start, cycles, freq, 2))
+    pout = first ** 2 / (2 * load)
+    p2 = second ** 2 / (2 * load)
+    pdc = supply_power(table, supplies, start, cycles, freq)
+    if pdc <= 0:
+        raise MeasureError(f"DC power {pdc} W is not positive")
+    figures = {
+        "pout_dbm": round(dbm(pout), 2),
+        "pdc_mw": round(pdc * 1e3, 2),
+        "pae_pct": round(100 * (pout - pin_mw * 1e-3) / pdc, 2),
+        "h2_supp_db": round(10 * math.log10(pout / p2), 2) if p2 > 0 else 200.0,
+    }
+    return figures
+
+
+def cycle_means(time, value, start, freq):
+    """Mean over each whole cycle from start to the end of the data."""
+    cycles = int(math.floor((time[-1] - start) * freq + 1e-9))
+    if cycles < 2:
+        raise MeasureError("fewer than two whole cycles after the start")
+    grid, samples = resample(time, value, start, cycles, freq)
+    means = samples.reshape(cycles, POINTS_PER_CYCLE).mean(axis=1)
+    ends = start + (np.arange(cycles) + 1) / freq
+    return ends, means
+
+
+def tail_count(values):
+    """Cycles in the last fifth of a record, which must already be settled."""
+    return max(2, len(values) // 5)
+
+
+def settle_time(time, value, start, freq, tolerance):
+    """Time from start until the per-cycle mean stays within tolerance of its last value."""
+    ends, means = cycle_means(time, value, start, freq)
+    error = np.abs(means - means[-1])
+    if np.any(error[-tail_count(means):] > tolerance / 2):
+        raise MeasureError("still moving over the last fifth of the data")
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return ends[0] - start
+    return ends[outside[-1]] - start
+
+
+def cycle_power_db(time, value, start, freq, load):
+    """Fundamental power of each whole cycle, in dBm."""
+    cycles = int(math.floor((time[-1] - start) * freq + 1e-9))
+    if cycles < 2:
+        raise MeasureError("fewer than two whole cycles after the start")
+    grid, samples = resample(time, value, start, cycles, freq)
+    phase = np.exp(-2j * math.pi * freq * grid).reshape(cycles, POINTS_PER_CYCLE)
+    amplitude = np.abs(2 * np.mean(samples.reshape(cycles, POINTS_PER_CYCLE) * phase, axis=1))
+    power = amplitude ** 2 / (2 * load)
+    floor = 1e-15
+    ends = start + (np.arange(cycles) + 1) / freq
+    return ends, 10 * np.log10(np.maximum(power, floor) / 1e-3)
+
+
+def wake_time(time, value, start, freq, load, final_dbm, window_db):
+    """Time from start until every later cycle's power lies within window_db of final_dbm."""
+    ends, power = cycle_power_db(time, value, start, freq, load)
+    error = np.abs(power - final_dbm)
+    if np.any(error[-tail_count(power):] > window_db / 2):
+        raise MeasureError("output power not settled over the last fifth of the data")
+    outside = np.nonzero(error > window_db)[0]
+    if outside.size == 0:
+        return ends[0] - start
+    return ends[outside[-1]] - start
+
+
+# raw files and netlists for device peaks
+
+def read_ascii_raw(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        var_at = lines.index("Variables:")
+        val_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    names = []
+    for line in lines[var_at + 1:var_at + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise MeasureError(f"{path}: bad variable line {line!r}")
+        names.append(fields[1].lower())
+    numbers = []
+    for line in lines[val_at + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise MeasureError(f"{path}: bad value line {line!r}") from None
+    if points < 1 or len(numbers) != count * points:
+        raise MeasureError(f"{path}: {len(numbers)} values, expected {count} x {points}")
+    data = np.array(numbers).reshape(points, count)
+    voltages = {}
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        voltages[match.group(1) if match else name] = data[:, index]
+    return voltages
+
+
+def logical_lines(text):
+    """SPICE lines with comments dropped and continuations joined, lower case."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise MeasureError(f"continuation with nothing before it: {raw!r}")
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return [line.lower() for line in joined]
+
+
+def parse_netlist(texts):
+    """Subcircuit bodies and the top level's instance lines."""
+    subckts = {}
+    top = []
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                if current is not None:
+                    raise MeasureError(f"nested .subckt {words[1]}")
+                ports = [w for w in words[2:] if "=" not in w and w != "params:"]
+                current = (words[1], ports, [])
+            elif words[0] == ".ends":
+                if current is None:
+                    raise MeasureError(".ends without .subckt")
+                subckts[current[0]] = (current[1], current[2])
+                current = None
+            elif words[0].startswith("x"):
+                (current[2] if current is not None else top).append(words)
+    if current is not None:
+        raise MeasureError(f".subckt {current[0]} has no .ends")
+    return subckts, top
+
+
+def instance_nodes(words):
+    """Node names and subcircuit name of an X line (the last word before parameters)."""
+    plain = [w for w in words[1:] if "=" not in w]
+    if len(plain) < 2:
+        raise MeasureError(f"bad instance line {' '.join(words)}")
+    return plain[:-1], plain[-1]
+
+
+def flatten_devices(subckts, top):
+    """Every kit MOS with its flattened terminal nodes, as (path, model, d, g, s)."""
+    devices = []
+
+    def walk(lines, prefix, mapping):
+        for words in lines:
+            nodes, name = instance_nodes(words)
+            path = prefix + words[0]
+            mapped = [mapping.get(n, n if n in ("0", "gnd") or not prefix else prefix + n)
+                      for n in nodes]
+            if name in LV_MODELS + HV_MODELS:
+                if len(mapped) != 4:
+                    raise MeasureError(f"{path}: {name} needs 4 nodes")
+                devices.append((path, name, mapped[0], mapped[1], mapped[2]))
+            elif name in subckts:
+                ports, body = subckts[name]
+                if len(ports) != len(mapped):
+                    raise MeasureError(f"{path}: {len(mapped)} nodes for {name}, which has {len(ports)}")
+                walk(body, path + ".", dict(zip(ports, mapped)))
+
+    walk(top, "", {})
+    return devices
+
+
+def device_peaks(devices, voltages):
+    """Largest |Vds| and |Vgd| over the lv and over the hv devices."""
+    if not devices:
+        raise MeasureError("no kit MOS device in the netlist")
+
+    def node(name):
+        if name in ("0", "gnd"):
+            return 0.0
+        if name not in voltages:
+            raise MeasureError(f"node {name} was not saved")
+        return voltages[name]
+
+    peaks = {"lv": None, "hv": None}
+    worst = {"lv": "", "hv": ""}
+    for path, model, drain, gate, source in devices:
+        kind = "lv" if model in LV_MODELS else "hv"
+        vd, vg, vs = node(drain), node(gate), node(source)
+        peak = float(max(np.max(np.abs(vd - vs)), np.max(np.abs(vg - vd))))
+        if peaks[kind] is None or peak > peaks[kind]:
+            peaks[kind] = peak
+            worst[kind] = path
+    return peaks, worst
+
+
+# command line
+
+def supply_pairs(values):
+    pairs = []
+    for value in values or []:
+        parts = value.split(",")
+        if len(parts) != 2:
+            raise MeasureError(f"--supply wants VOLTAGE,CURRENT, got {value}")
+        pairs.append((parts[0], parts[1]))
+    if not pairs:
+        raise MeasureError("no --supply given")
+    return pairs
+
+
+def emit(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--freq", type=float, default=F0)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    pa = commands.add_parser("pa", help="output power, DC power, PAE, second harmonic")
+    pa.add_argument("file")
+    pa.add_argument("--out", default="v(rf_out)")
+    pa.add_argument("--supply", action="append", help="VOLTAGE,CURRENT columns")
+    pa.add_argument("--cycles", type=int, default=10)
+    pa.add_argument("--load", type=float, default=50.0)
+    pa.add_argument("--pin-mw", type=float, default=1.0)
+
+    settle = commands.add_parser("settle", help="settling of a per-cycle mean")
+    settle.add_argument("file")
+    settle.add_argument("--column", default=None, help="default: the second column")
+    settle.add_argument("--start-ns", type=float, required=True)
+    settle.add_argument("--tol-mv", type=float, default=10.0)
+    settle.add_argument("--name", default="settle_ns")
+
+    wake = commands.add_parser("wake", help="time until output power is within a window of its final value")
+    wake.add_argument("steady")
+    wake.add_argument("wake")
+    wake.add_argument("--out", default="v(rf_out)")
+    wake.add_argument("--start-ns", type=float, required=True)
+    wake.add_argument("--cycles", type=int, default=10)
+    wake.add_argument("--load", type=float, default=50.0)
+    wake.add_argument("--window-db", type=float, default=1.0)
+
+    sleep = commands.add_parser("sleep", help="mean current drawn from the supplies")
+    sleep.add_argument("file")
+    sleep.add_argument("--supply", action="append", help="VOLTAGE,CURRENT columns")
+    sleep.add_argument("--from-ns", type=float, required=True)
+
+    peaks = commands.add_parser("peaks", help="largest |Vds| and |Vgd| of lv and hv devices")
+    peaks.add_argument("raw")
+    peaks.add_argument("netlist", nargs="+")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "pa":
+            table = read_table(args.file)
+            emit(pa_figures(table, args.out, supply_pairs(args.supply), args.cycles,
+                            args.freq, args.load, args.pin_mw))
+        elif args.command == "settle":
+            table = read_table(args.file)
+            names = [n for n in table if n != "time"]
+            value = column(table, args.column) if args.column else table[names[0]]
+            seconds = settle_time(table["time"], value, args.start_ns * 1e-9, args.freq,
+                                  args.tol_mv * 1e-3)
+            emit({args.name: round(seconds * 1e9, 2)})
+        elif args.command == "wake":
+            steady = read_table(args.steady)
+            time = column(steady, "time")
+            start = last_cycles(time, args.cycles, args.freq)
+            amplitude = abs(harmonic(time, column(steady, args.out), start, args.cycles, args.freq, 1))
+            final = dbm(amplitude ** 2 / (2 * args.load))
+            run = read_table(args.wake)
+            seconds = wake_time(column(run, "time"), column(run, args.out), args.start_ns * 1e-9,
+                                args.freq, args.load, final, args.window_db)
+            emit({"final_dbm": round(final, 2), "wake_ns": round(seconds * 1e9, 2)})
+        elif args.command == "sleep":
+            table = read_table(args.file)
+            time = column(table, "time")
+            keep = time >= args.from_ns * 1e-9
+            if np.count_nonzero(keep) < 10:
+                raise MeasureError("fewer than 10 points after --from-ns")
+            total = 0.0
+            for volt_name, current_name in supply_pairs(args.supply):
+                current = -column(table, current_name)[keep]
+                span = time[keep]
+                area = np.sum((current[1:] + current[:-1]) * np.diff(span)) / 2
+                drawn = float(area / (span[-1] - span[0]))
+                total += abs(drawn)
+            emit({"ipd_ua": round(total * 1e6, 3)})
+        elif args.command == "peaks":
+            texts = []
+            for name in args.netlist:
+                if not Path(name).is_file():
+                    raise MeasureError(f"{name}: no such file")
+                texts.append(Path(name).read_text())
+            subckts, top = parse_netlist(texts)
+            devices = flatten_devices(subckts, top)
+            values, worst = device_peaks(devices, read_ascii_raw(args.raw))
+            counts = {kind: sum(1 for d in devices if (d[1] in LV_MODELS) == (kind == "lv"))
+                      for kind in ("lv", "hv")}
+            print(f"* {counts['lv']} lv devices, worst {worst['lv']}; "
+                  f"{counts['hv']} hv devices, worst {worst['hv']}")
+            figures = {}
+            for kind in ("lv", "hv"):
+                if values[kind] is None:
+                    raise MeasureError(f"no {kind} device in the netlist")
+                figures[f"{kind}_peak_v"] = round(values[kind], 3)
+            emit(figures)
+    except MeasureError as error:
+        print(f"measure.py {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+* korbal pa: output power, DC power, PAE and second harmonic at code 16
+.include spice/korbal_pa.spice
+.include benches/harness.spice
+
+* enabled from the operating point, calibration idle
+ven en_src 0 {vdd}
+vsample sample_src 0 0
+vswap swap_src 0 0
+vclk clk_src 0 0
+
+.save v(rf_out) v(vdd_pa) v(vdd) i(vpa) i(vcore)
+.tran 1p 14n 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+run
+wrdata pa.txt v(rf_out) v(vdd_pa) i(vpa) v(vdd) i(vcore)
+.endc
+.end

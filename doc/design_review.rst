@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan and the specification followed, with five more cases (R2-1 to R2-5). The table keeps each finding with its failing case, severity, the fix, and the test or run that covers it. Where a fix is not built yet, the case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss_hot and ss_cold (vdd_pa 0.95 V, code 16) a stack of 3 ohm per half gives 15.1 to 15.9 dBm, and the balun's match holds only about 1.3 pF per drain, so a wider cascode cannot buy the resistance back.
+     - serious
+     - Budget from the matched network: at most 1.6 ohm all-in per half and 1.3 pF per drain at code 16. ``design/sizing.py`` prints the table, and the stack was characterised at the slow corners before any block was refined.
+     - pa at ss_hot and ss_cold (rows pout, main_corners)
+   * - DR-2
+     - An unclamped boost on the cascode gate is centred on the divider tap, so at ff_hot the off-phase gate sits near 0.95 V, the cascode source near 0.3 V, and |Vds| reaches 3.62 to 3.9 V.
+     - serious
+     - A restore switch clamps each cascode gate to the tap while its half is off. The tap ratio is at least 0.95.
+     - stress at ff_hot, codes 0, 16 and 31 (row stress_hv)
+   * - DR-3
+     - At ss and -40 C, Vtn + abs(Vtp) exceeds vdd_pa of 0.95 V, so a resistive-feedback inverter biases both devices below threshold and the chain never squares up.
+     - serious
+     - Split-gate input stage: separately coupled gates, nmos self-biased through rppd, pmos biased by a replica beyond threshold.
+     - inbias at every corner (rows startup and stability, and its printed gain); pa at ss_cold
+   * - DR-4
+     - With only the input stage switched off, 2 to 3 mm of sg13_lv in the taper and final stages leaks 4 to 15 uA at ff_hot.
+     - serious
+     - The taper and final stages sit on a gated rail. The rail switch is an sg13_lv pmos (see R2-2), and the switch gates are held low from the real vss.
+     - sleep at ff_hot (row sleep)
+   * - DR-5
+     - sg13_lv devices on vdd next to RF exceed 1.32 V at ff_hot (bank line drivers, the cascode-gate pull-down, a detector gate touching vss).
+     - serious
+     - Every device on vdd that meets RF, and every switch facing the cascode gates or the bank lines, is sg13_hv. The detector's trough stays at or above 0.1 V.
+     - stress at ff_hot (row stress_lv)
+   * - DR-6
+     - The drains' even-harmonic common mode drives an on unit's switch nodes negative and puts 3.1 to 3.6 V across an off switch.
+     - serious
+     - A cmim from each unit's middle node to vss, switch nodes biased from vdd_pa when off, gate resistors large enough that the gate rides its channel.
+     - stress at ff_hot code 0 (row stress_hv)
+   * - DR-7
+     - Output power moves only about 0.03 dB a code near code 16, so a one-code hill-climb is decided by the comparator's offset.
+     - serious
+     - Coarse-to-fine search with steps of 8, 4, 2 and 1, each move decided twice with the comparator inputs swapped.
+     - the model's cal row and the logic bench (both not built yet, listed in ``signoff/pending``)
+   * - DR-8
+     - A comparator offset budgeted at one sigma ends a climb 0.5 dB below the peak at three sigma.
+     - serious
+     - Offset sigma at most 0.7 mV before swapping. The model runs calibration at the three-sigma bound.
+     - strongarm bench with ten fixed-seed mismatch samples (row comparator_offset); the model's cal row (not built yet)
+   * - DR-9
+     - The switch gate is 3 to 4 pF, so the driver takes 45 to 65 mW at tt, not 30 mW.
+     - minor
+     - Budget 65 mW for the driver and take PAE from the pa bench.
+     - pa at tt (rows pdc, pae)
+   * - DR-10
+     - The cmim corners and the specification's 10% tank spread exhaust a bank of 15% either way.
+     - minor
+     - A bank of at least 25% either way, with code 16 at the mean of the corners.
+     - the model's cal row with the tank at 0.9 and 1.1 times nominal (not built yet)
+   * - DR-11
+     - With en dropped mid-calibration and cal_clk stopped the logic kept its state, a short cal_start pulse could be lost, and the outputs were unknown for two clock edges.
+     - minor
+     - en low resets every flop asynchronously, the release passes a synchroniser, cal_start is captured by an edge flop, cal_done is gated by the synchronised en.
+     - the reset test in Icarus and the logic bench (not built yet)
+   * - DR-12
+     - The locked rows imply 140 to 200 CPU minutes, little headroom on the 30-minute aim.
+     - minor
+     - Count runs times minutes, run the second-harmonic samples at tt only, end the wake bench 300 ns after en.
+     - each bench's CPU time and the wall time of ``.ci/run`` in the README
