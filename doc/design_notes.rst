@@ -1,0 +1,30 @@
+Design notes
+============
+
+These notes keep each design failure met on korbal, with its cause and the fix, in the order in which they were found. Figures come from the scratch block benches named with each note unless a sign-off bench is named. Everything here is schematic with estimated wire loads; nothing is drawn yet.
+
+Switch pair and output network
+------------------------------
+
+**The plan's stack sizes give 14.0 dBm at ss_hot.** With 2 mm of sg13_lv under 2.5 mm of sg13_hv and the 1.0 pF output cmim, a block bench with an ideal 2 ohm gate drive gave 13.97 dBm at ss_hot. The hv cascode at L 0.45 um has too high an on-resistance per unit of capacitance, so 1.6 ohm and 1.3 pF per drain cannot both be met. We moved to 3 mm under 4.5 mm with a 1.84 pF output cmim, which matches the larger drain capacitance (about 2.9 pF per half at code 16). The balun then circulates more current, and loses about 31 mW of the 108 mW drawn at ss_hot.
+
+**One wide cascode switches too slowly.** The kit's MOS subcircuit puts a fixed gate resistance in every instance, so a single 4.5 mm device took about 200 ps to turn on and the PA gave 11 to 12 dBm. The cascode is now built from separate 250 um instances, repeated rather than multiplied.
+
+**The cross-coupled restore could not clamp the cascode gate.** An sg13_hv nmos between the divider tap and one cascode gate, gated by the other half's cascode gate, sits about 1 V above the substrate, which lifts its threshold to about 1 V, above the 0.7 V boost that drives it. The resting level then depended on how the PA started (12.4 dBm at ss_hot from grounded gates, 15.9 dBm from the tap). A 150 ohm path from the tap made the level repeatable but centres the boost on the tap, which costs about 0.5 dB at the slow corners.
+
+**The boost made the driver too expensive.** Each final driver output drove 4.7 pF of switch gate plus 44 pF of boost cmim in series with about 10 pF of cascode gate, about 13 pF in all. The first integrated pa run at tt drew 201 mW against the 200 mW limit and gave 14.59 dBm, because the driver sized for 4 pF could not swing the gates fully.
+
+**The divider's enable switch belonged at the top.** With the switch at the bottom, power-down left the tap at vdd, and 0.62 mA flowed through the DC resistors into the pull-downs. The switch is now an sg13_hv pmos at the top of the divider.
+
+Calibration sense path
+----------------------
+
+**An nmos comparator input cannot see the envelope.** env sits between 0.2 and 0.45 V at 16 dBm, too low for an nmos pair on vdd_pa, so the StrongARM has a pmos input pair. The comparator, its SR latch and the sampling switch run from vdd_pa, and each vdd-level control passes one sg13_hv inverter on vdd_pa first. The verdict returns to vdd through an up-shifter with lv cascodes (gates on vdd_pa) and hv loads, so no lv device sees vdd.
+
+**Each decision kicked env and held by about 90 mV.** The input pair's channel charge reached the detector, which the peak detector restores only slowly downwards, so the next decision was wrong. The comparator now samples its inputs onto its own 1 pF capacitors and opens the input switches during evaluation, and a reset switch empties the tail. held now moves about 4 uV a decision.
+
+**Swapping while holding shares charge.** With the input switches closed between decisions, toggling swap connects held to the sampling capacitor that last tracked env, and held moves 50 to 58% of the way towards env. The sign of the difference is kept, so both decisions still agree, but the margin halves. Moving the swap behind the sampling capacitors would remove this; until then the logic should toggle swap while sample is high, or accept the halved margin.
+
+**The detector settles more slowly with its loads.** With the sample-and-hold and the comparator attached, env settles with a 38 ns time constant and held with 48 ns at tt. The plan's two clock periods (100 ns) after a code move leave about 7% of a step; about 200 ns is needed for full settling. The calibration logic, when written, must wait that long.
+
+**The comparator's offset is 1.86 mV sigma, against 0.7 mV.** On 0.95 to 1.1 V the StrongARM has a gain of only about 3 before the latch fires, so the latch's mismatch reaches the input, and the kit draws a 2 nm length mismatch for each instance that width does not average out. Changing the tail, latch and switch sizes, or splitting devices into separate instances, did not go below about 1 mV. A preamplifier or a much larger input pair with a larger hold capacitor is needed. The decision time is also 3.97 ns at ss_cold and 2.95 ns at ss_hot against 2 ns, because Vtn + abs(Vtp) is close to vdd_pa at ss. Both rows are pending.

@@ -1,0 +1,19 @@
+* drv_final: final driver inverters and power-down hold-downs
+.subckt drv_final in_p in_n gate_p gate_n rail en vdd vss
+
+* half p
+* 40 ps edges at tt into the switch gate and boost cap, pmos twice the nmos to balance them at ss
+XFNP gate_p in_p vss vss sg13_lv_nmos w=500u l=0.13u ng=100
+XFPP gate_p in_p rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
+
+* half n
+XFNN gate_n in_n vss vss sg13_lv_nmos w=500u l=0.13u ng=100
+XFPN gate_n in_n rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
+
+* hold-downs
+* hv because their gates swing to vdd, small because they only hold leakage
+XHLN hold en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XHLP hold en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+XHDP gate_p hold vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+XHDN gate_n hold vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+.ends drv_final

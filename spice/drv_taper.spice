@@ -1,0 +1,68 @@
+* drv_taper: taper inverters on the gated driver rail
+.subckt drv_taper in_p in_n out_p out_n rail en vdd vdd_pa vss
+
+* rail switch gate
+* hv because its gate takes en directly, sized to turn the rail on within about 20 ns at ss_cold
+* The series resistor slows en at this inverter. A sharp edge couples through the inverter
+* and lifts the switch gate a few mV above vdd, past the rail switch's 1.32 V gate-drain rating.
+XSLR en en_slow vss rppd w=0.5u l=60u b=0
+XSLN sleep en_slow vss vss sg13_hv_nmos w=60u l=0.45u ng=6
+XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
+
+* rail switch
+* 6 mm keeps the average drop under 30 mV at every corner.
+* Its gate at vdd in power-down reverses its Vgs by vdd - vdd_pa to cut leakage
+XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=6000u l=0.13u ng=600
+
+* rail decoupling
+* about 130 pF, it carries the final stage's edge current
+XDEC0 rail vss cap_cmim w=70u l=70u
+XDEC1 rail vss cap_cmim w=70u l=70u
+XDEC2 rail vss cap_cmim w=70u l=70u
+XDEC3 rail vss cap_cmim w=70u l=70u
+XDEC4 rail vss cap_cmim w=70u l=70u
+XDEC5 rail vss cap_cmim w=70u l=70u
+XDEC6 rail vss cap_cmim w=70u l=70u
+XDEC7 rail vss cap_cmim w=70u l=70u
+XDEC8 rail vss cap_cmim w=70u l=70u
+XDEC9 rail vss cap_cmim w=70u l=70u
+XDEC10 rail vss cap_cmim w=70u l=70u
+XDEC11 rail vss cap_cmim w=70u l=70u
+XDEC12 rail vss cap_cmim w=70u l=70u
+XDEC13 rail vss cap_cmim w=70u l=70u
+XDEC14 rail vss cap_cmim w=70u l=70u
+XDEC15 rail vss cap_cmim w=70u l=70u
+
+* half p
+* The first stage is AC coupled and self-biased, so it slices at its own trip point.
+* Stage widths step by about 2.2 and the pmos is 2.5 times the nmos, which keeps rise and fall
+* delays equal at ss. A skew grows from stage to stage there, because the devices sit near threshold
+* at 0.95 V and each edge inherits the slope of the one before.
+* The pull-up from the rail holds the first stage about 50 mV below its trip point when no RF is
+* present, so the second stage reads it as low and both switch gates rest low. The first stage's
+* wider pmos (3.5 times) gives back the duty cycle that the offset costs.
+XT1CP in_p bias1_p cap_cmim w=24u l=24u
+XT1RP mid1_p bias1_p vss rppd w=0.5u l=30u b=0
+XT1UP rail bias1_p vss rppd w=0.5u l=270u b=0
+XT1NP mid1_p bias1_p vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+XT1PP mid1_p bias1_p rail rail sg13_lv_pmos w=112u l=0.13u ng=28
+XT2NP mid2_p mid1_p vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XT2PP mid2_p mid1_p rail rail sg13_lv_pmos w=125u l=0.13u ng=25
+XT3NP mid3_p mid2_p vss vss sg13_lv_nmos w=110u l=0.13u ng=22
+XT3PP mid3_p mid2_p rail rail sg13_lv_pmos w=275u l=0.13u ng=55
+XT4NP out_p mid3_p vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+XT4PP out_p mid3_p rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+
+* half n
+XT1CN in_n bias1_n cap_cmim w=24u l=24u
+XT1RN mid1_n bias1_n vss rppd w=0.5u l=30u b=0
+XT1UN rail bias1_n vss rppd w=0.5u l=270u b=0
+XT1NN mid1_n bias1_n vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+XT1PN mid1_n bias1_n rail rail sg13_lv_pmos w=112u l=0.13u ng=28
+XT2NN mid2_n mid1_n vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XT2PN mid2_n mid1_n rail rail sg13_lv_pmos w=125u l=0.13u ng=25
+XT3NN mid3_n mid2_n vss vss sg13_lv_nmos w=110u l=0.13u ng=22
+XT3PN mid3_n mid2_n rail rail sg13_lv_pmos w=275u l=0.13u ng=55
+XT4NN out_n mid3_n vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+XT4PN out_n mid3_n rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+.ends drv_taper
