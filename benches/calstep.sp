@@ -26,10 +26,13 @@ meas tran straight find v(verdict) at=240n
 meas tran swapped find v(verdict) at=270n
 meas tran core find v(vdd) at=270n
 let diff = 1000*(env_new - env_old)
-let new_higher = env_new > env_old
-let first_right = (straight > core/2) eq new_higher
-let second_right = (swapped > core/2) eq (1 - new_higher)
-let verdict_ok = first_right and second_right
+let new_higher = env_new gt env_old
+let straight_high = straight gt core/2
+let swapped_high = swapped gt core/2
+* right when the straight decision names the new code and the swapped one the old
+let first_right = 1 - abs(straight_high - new_higher)
+let second_right = 1 - abs(swapped_high - (1 - new_higher))
+let verdict_ok = first_right * second_right
 echo "env_diff_mv = $&diff"
 echo "verdict_ok = $&verdict_ok"
 .endc

@@ -1,6 +1,9 @@
 * bench conventions around korbal_pa: supplies, RF drive, load, code and logic inputs
 .param period={1/2.44e9}
 .param edge=40p
+* RF starts after rf_delay and runs rf_cycles periods
+.param rf_delay=0
+.param rf_cycles=1e7
 .param code=16
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
@@ -21,8 +24,8 @@ vpa vdd_pa 0 {vdd_pa}
 vcore vdd 0 {vdd}
 
 * RF drive, antiphase legs of 25 ohm, 0 dBm available
-vrf_p rf_src_p 0 pulse(-0.25 0.25 0 {edge} {edge} {period/2-edge} {period})
-vrf_n rf_src_n 0 pulse(0.25 -0.25 0 {edge} {edge} {period/2-edge} {period})
+vrf_p rf_src_p 0 pulse(-0.25 0.25 {rf_delay} {edge} {edge} {period/2-edge} {period} {rf_cycles})
+vrf_n rf_src_n 0 pulse(0.25 -0.25 {rf_delay} {edge} {edge} {period/2-edge} {period} {rf_cycles})
 rrf_p rf_src_p rf_p 25
 rrf_n rf_src_n rf_n 25
 
