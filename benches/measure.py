@@ -106,11 +106,16 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def pa_figures(table, out, supplies, cycles, freq, load, pin_mw):
+def pa_figures(table, out, supplies, cycles, freq, load, pin_mw, settled_db=0.05):
     time = column(table, "time")
     start = last_cycles(time, cycles, freq)
     v_out = column(table, out)
     first = abs(harmonic(time, v_out, start, cycles, freq, 1))
+    # the window before must give the same power, or the run was not in steady state
+    before = abs(harmonic(time, v_out, start - cycles / freq, cycles, freq, 1))
+    if first <= 0 or before <= 0 or abs(20 * math.log10(first / before)) > settled_db:
+        raise MeasureError(
+            f"output not settled: the last {cycles} cycles and the {cycles} before differ by more than {settled_db} dB")
     second = abs(harmonic(time, v_out, start, cycles, freq, 2))
     pout = first ** 2 / (2 * load)
     p2 = second ** 2 / (2 * load)
@@ -348,6 +353,7 @@ def main(argv=None):
     pa.add_argument("--cycles", type=int, default=10)
     pa.add_argument("--load", type=float, default=50.0)
     pa.add_argument("--pin-mw", type=float, default=1.0)
+    pa.add_argument("--settled-db", type=float, default=0.05)
 
     settle = commands.add_parser("settle", help="settling of a per-cycle mean")
     settle.add_argument("file")
@@ -379,7 +385,7 @@ def main(argv=None):
         if args.command == "pa":
             table = read_table(args.file)
             emit(pa_figures(table, args.out, supply_pairs(args.supply), args.cycles,
-                            args.freq, args.load, args.pin_mw))
+                            args.freq, args.load, args.pin_mw, args.settled_db))
         elif args.command == "settle":
             table = read_table(args.file)
             names = [n for n in table if n != "time"]

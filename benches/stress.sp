@@ -4,13 +4,13 @@
 
 ven en_src 0 {vdd}
 * the calibration path switches inside the saved window, as it does at every start
-vsample sample_src 0 pwl(0 {vdd} 12.3n {vdd} 12.4n 0)
-vswap swap_src 0 pwl(0 0 12.5n 0 12.6n {vdd})
-vclk clk_src 0 pwl(0 0 12.1n 0 12.2n {vdd} 13.1n {vdd} 13.2n 0)
+vsample sample_src 0 pwl(0 {vdd} 100.6n {vdd} 100.7n 0)
+vswap swap_src 0 pwl(0 0 100.8n 0 100.9n {vdd})
+vclk clk_src 0 pwl(0 0 100.4n 0 100.5n {vdd} 101.4n {vdd} 101.5n 0)
 
-* every node over the last five RF cycles
+* every node over the last five RF cycles, once the cascode bias pump has settled
 .save all
-.tran 1p 14n 11.9n 2p
+.tran 1p 102.1n 100n 2p
 
 .control
 run

@@ -15,7 +15,7 @@ vclk clk_src 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 1p 14n 0 2p
+tran 1p 120n 100n 2p
 wrdata steady.txt v(rf_out)
 destroy all
 alterparam estart=0

@@ -30,10 +30,11 @@ def uneven_time(stop, step=2e-12, seed=3):
 
 # pa
 
-def pa_table(tmp_path, amplitude=2.0, second=0.02, i_pa=-0.1, i_core=-0.01):
+def pa_table(tmp_path, amplitude=2.0, second=0.02, i_pa=-0.1, i_core=-0.01, drift=0.0):
     t = uneven_time(10e-9)
     w = 2 * math.pi * F0
-    v = amplitude * np.cos(w * t + 0.3) + second * np.sin(2 * w * t)
+    envelope = amplitude * (1 + drift * t / 10e-9)
+    v = envelope * np.cos(w * t + 0.3) + second * np.sin(2 * w * t)
     return write_table(tmp_path / "pa.txt", {
         "time": t, "v(rf_out)": v,
         "v(vdd_pa)": np.full_like(t, 1.0), "i(vpa)": np.full_like(t, i_pa),
@@ -68,6 +69,12 @@ def test_pa_known_answer(tmp_path, capsys):
 def test_pa_half_amplitude_is_six_db_down(tmp_path, capsys):
     _, f = run(capsys, ["pa", str(pa_table(tmp_path, amplitude=1.0))] + SUPPLIES)
     assert f["pout_dbm"] == pytest.approx(16.02 - 6.02, abs=0.02)
+
+
+def test_pa_refuses_a_run_still_settling(tmp_path, capsys):
+    # 4% of amplitude over 10 ns is about 0.14 dB between the last two windows
+    code, _ = run(capsys, ["pa", str(pa_table(tmp_path, drift=0.04))] + SUPPLIES)
+    assert code == 1
 
 
 def test_pa_supply_sign_is_checked(tmp_path, capsys):
