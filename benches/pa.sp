@@ -8,7 +8,7 @@ vsample sample_src 0 0
 vswap swap_src 0 0
 vclk clk_src 0 0
 
-.save v(rf_out) v(vdd_pa) v(vdd) i(vpa) i(vcore)
+.save v(rf_out) v(vdd_pa) v(vdd) i(vpa) i(vcore) v(xdut.drain_p) v(xdut.drain_n)
 * the cascode bias pump settles within about 100 ns of the operating point
 .tran 1p 120n 100n 2p
 
@@ -17,6 +17,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata pa.txt v(rf_out) v(vdd_pa) i(vpa) v(vdd) i(vcore)
+wrdata pa.txt v(rf_out) v(vdd_pa) i(vpa) v(vdd) i(vcore) v(xdut.drain_p) v(xdut.drain_n)
 .endc
 .end

@@ -3,12 +3,12 @@
 
 * half p
 * 40 ps edges at tt into the switch gate and boost cap, pmos twice the nmos to balance them at ss
-XFNP gate_p in_p vss vss sg13_lv_nmos w=500u l=0.13u ng=100
-XFPP gate_p in_p rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
+XFNP gate_p in_p vss vss sg13_lv_nmos w=1500u l=0.13u ng=300
+XFPP gate_p in_p rail rail sg13_lv_pmos w=3000u l=0.13u ng=600
 
 * half n
-XFNN gate_n in_n vss vss sg13_lv_nmos w=500u l=0.13u ng=100
-XFPN gate_n in_n rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
+XFNN gate_n in_n vss vss sg13_lv_nmos w=1500u l=0.13u ng=300
+XFPN gate_n in_n rail rail sg13_lv_pmos w=3000u l=0.13u ng=600
 
 * hold-downs
 * hv because their gates swing to vdd, small because they only hold leakage

@@ -12,7 +12,7 @@ XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 * rail switch
 * 6 mm keeps the average drop under 30 mV at every corner.
 * Its gate at vdd in power-down reverses its Vgs by vdd - vdd_pa to cut leakage
-XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=6000u l=0.13u ng=600
+XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=12000u l=0.13u ng=1200
 
 * rail decoupling
 * about 130 pF, it carries the final stage's edge current
@@ -32,6 +32,22 @@ XDEC12 rail vss cap_cmim w=70u l=70u
 XDEC13 rail vss cap_cmim w=70u l=70u
 XDEC14 rail vss cap_cmim w=70u l=70u
 XDEC15 rail vss cap_cmim w=70u l=70u
+XDEC16 rail vss cap_cmim w=70u l=70u
+XDEC17 rail vss cap_cmim w=70u l=70u
+XDEC18 rail vss cap_cmim w=70u l=70u
+XDEC19 rail vss cap_cmim w=70u l=70u
+XDEC20 rail vss cap_cmim w=70u l=70u
+XDEC21 rail vss cap_cmim w=70u l=70u
+XDEC22 rail vss cap_cmim w=70u l=70u
+XDEC23 rail vss cap_cmim w=70u l=70u
+XDEC24 rail vss cap_cmim w=70u l=70u
+XDEC25 rail vss cap_cmim w=70u l=70u
+XDEC26 rail vss cap_cmim w=70u l=70u
+XDEC27 rail vss cap_cmim w=70u l=70u
+XDEC28 rail vss cap_cmim w=70u l=70u
+XDEC29 rail vss cap_cmim w=70u l=70u
+XDEC30 rail vss cap_cmim w=70u l=70u
+XDEC31 rail vss cap_cmim w=70u l=70u
 
 * half p
 * The first stage is AC coupled and self-biased, so it slices at its own trip point.
@@ -50,8 +66,10 @@ XT2NP mid2_p mid1_p vss vss sg13_lv_nmos w=50u l=0.13u ng=10
 XT2PP mid2_p mid1_p rail rail sg13_lv_pmos w=125u l=0.13u ng=25
 XT3NP mid3_p mid2_p vss vss sg13_lv_nmos w=110u l=0.13u ng=22
 XT3PP mid3_p mid2_p rail rail sg13_lv_pmos w=275u l=0.13u ng=55
-XT4NP out_p mid3_p vss vss sg13_lv_nmos w=240u l=0.13u ng=48
-XT4PP out_p mid3_p rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+XT4NP mid4_p mid3_p vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+XT4PP mid4_p mid3_p rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+XT5NP out_p mid4_p vss vss sg13_lv_nmos w=500u l=0.13u ng=100
+XT5PP out_p mid4_p rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
 
 * half n
 XT1CN in_n bias1_n cap_cmim w=24u l=24u
@@ -63,6 +81,8 @@ XT2NN mid2_n mid1_n vss vss sg13_lv_nmos w=50u l=0.13u ng=10
 XT2PN mid2_n mid1_n rail rail sg13_lv_pmos w=125u l=0.13u ng=25
 XT3NN mid3_n mid2_n vss vss sg13_lv_nmos w=110u l=0.13u ng=22
 XT3PN mid3_n mid2_n rail rail sg13_lv_pmos w=275u l=0.13u ng=55
-XT4NN out_n mid3_n vss vss sg13_lv_nmos w=240u l=0.13u ng=48
-XT4PN out_n mid3_n rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+XT4NN mid4_n mid3_n vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+XT4PN mid4_n mid3_n rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+XT5NN out_n mid4_n vss vss sg13_lv_nmos w=500u l=0.13u ng=100
+XT5PN out_n mid4_n rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
 .ends drv_taper
