@@ -45,7 +45,7 @@ xrref ref 0 0 rppd w=0.5u l=80u b=0
 tran 5p 150n 0 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata inbias_gate.txt v(xin.gate_n_p)
 
 * small-signal gain at the enabled point

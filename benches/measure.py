@@ -49,8 +49,11 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    # ngspice can print two points at one breakpoint; keep the later one
+    data = data[np.append(steps > 0, True)]
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 

@@ -15,7 +15,7 @@ vclk clk_src 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 wrdata pa.txt v(rf_out) v(vdd_pa) i(vpa) v(vdd) i(vcore) v(xdut.drain_p) v(xdut.drain_n)
 .endc

@@ -13,7 +13,7 @@ vclk clk_src 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 wrdata sleep.txt v(vdd_pa) i(vpa) v(vdd) i(vcore)
 .endc

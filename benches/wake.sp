@@ -14,7 +14,7 @@ vclk clk_src 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 tran 1p 120n 100n 2p
 wrdata steady.txt v(rf_out)
 destroy all

@@ -16,6 +16,21 @@ Switch pair and output network
 
 **The divider's enable switch belonged at the top.** With the switch at the bottom, power-down left the tap at vdd, and 0.62 mA flowed through the DC resistors into the pull-downs. The switch is now an sg13_hv pmos at the top of the divider.
 
+**A static, pumped cascode gate gave less power than the boost.** To remove the boost's load on the driver, the cascode gate was fed from a charge pump (a cross-coupled doubler on the driver rail, clocked by the switch gates, with an rppd divider to about 0.9 of twice the rail). The static gate is cheap (about 1 mW), settles in 72 ns and holds every rating, but each cycle the off half's cascode source charges to the gate less a threshold (0.8 V at ss_hot, 1.2 V at ff_hot), and the lv switch dumps that charge when it turns on. With an ideal 0.5 ohm gate drive and a 3 mm cascode it gave 15.71 dBm at tt, 14.10 at ss_hot and 14.86 at ss_cold, against 16.80, 15.36 and 15.87 for the boost with a 2 ohm drive, so the main function at tt would have been lost. The boost stays, and its cost to the driver is recorded with the pa figures below. The pump version is kept as a record in these notes only.
+
+Gate driver
+-----------
+
+**A plain taper lost the pulse at the slow corners.** At ss, Vtn + abs(Vtp) is about vdd_pa, so each inverter copies the slope of the one before and any rise and fall imbalance grows along the chain. A taper of ratio 3 left both outputs stuck at ss_cold and ss_hot. The first taper stage is now AC-coupled and self-biased so that it slices at its own trip point, the later stages step by about 2.2, and their pmos are 2.5 times the nmos.
+
+**RF into a powered-down input stage rectified 20 uA.** With en low and RF running, the clamped gates were driven past the rails at ff_hot. A 60 um sg13_lv nmos now shorts in_p to in_n in power-down, and a pmos header over the stage cuts its leakage from 0.40 to 0.18 uA.
+
+**lv devices that take en directly sat exactly at 1.32 V.** The hold-downs, the en inverters and the rail switch's gate driver are sg13_hv. A fast en edge still lifted the rail switch's gate 5 mV above vdd (1.322 V gate-drain at ff_hot), so an rppd of about 30 kohm slows the driver's input. The rail recovers in 20.5 ns at ss_cold, against 20 ns planned.
+
+**Without RF one switch gate could rest high.** With en high and no RF, the cross-coupled input halves settle apart, and at ss_cold the first two taper stages' trip points differ by only about 2 mV, so both switch gates rested at 0.95 V. That shorts vdd_pa through half the primary and the stack. A 270 um rppd from the rail to the first taper stage's bias node holds that stage about 55 mV below its trip point without RF, so both gates rest at 0 V at every corner, and widening that stage's pmos to 3.5 times restores the duty cycle (49.6 to 52.7%).
+
+**The driver sized for 4 pF could not swing the boosted gates.** The first integrated pa run at tt reached only 0.73 V on the switch gates. A fifth taper stage (the first cut's final inverter) now drives a final stage three times wider (1.5 mm nmos, 3 mm pmos), and the rail switch and its decoupling were doubled. Simply scaling every stage by three broke the chain at ss_cold (-50.7 dBm), because the self-biased first stage's coupling ratio fell.
+
 Calibration sense path
 ----------------------
 

@@ -75,3 +75,41 @@ First review
      - minor
      - Count runs times minutes, run the second-harmonic samples at tt only, end the wake bench 300 ns after en.
      - each bench's CPU time and the wall time of ``.ci/run`` in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Enabled without RF, one switch gate rests high and shorts vdd_pa through half the primary and the stack. When RF starts or stops, the interrupted current rings the drain far above the cascode's rating. Benches that apply RF throughout cannot see it.
+     - serious
+     - Both switch gates now rest low without RF (a rest bias on the first taper stage). The turn-off when RF stops is not soft yet.
+     - rfstart at ff_hot and ss_cold (rows rf_absent_gates_low, rf_start_stack_lv, rf_start_stack_hv)
+   * - R2-2
+     - An sg13_hv rail switch has about 0.1 V of overdrive at ss_cold, so any practical width starves the driver.
+     - serious
+     - The rail switch is an sg13_lv pmos, gate at vss when on and at vdd in power-down, which reverse-biases it at the sleep corner.
+     - pa at ss_cold; sleep at ff_hot
+   * - R2-3
+     - The comparator, SR latch and sampling switch on vdd switch sg13_lv devices between 0 and 1.32 V during calibration, which a stress bench with the comparator idle never sees.
+     - serious
+     - They run from vdd_pa, with controls shifted down by sg13_hv inverters and the verdict shifted up through lv cascodes and hv loads. The stress bench clocks the comparator, the sample switch and swap inside its saved window.
+     - stress at ff_hot, codes 0, 16 and 31 (row stress_lv)
+   * - R2-4
+     - A cal_start edge that arrives with en, or within 50 ns of it, reaches a capture flop still in reset, so calibration never starts.
+     - serious
+     - Not built yet. The capture flop must be released directly by en, calibration must also start if cal_start is already high when reset ends, and the first sample waits at least 200 ns after en.
+     - listed in ``signoff/pending`` until the logic and its bench exist
+   * - R2-5
+     - Output power moves only about 0.4 dB over the bank, so a verdict of the wrong polarity still passes the 0.5 dB cal row.
+     - serious
+     - The verdict is defined for both swap states (1 when inp is above inn with swap low, and when inn is above inp with swap high) and checked on the transistor comparator. The model bench, when written, must also require calibrated power within 0.1 dB of the best code with optima on both sides of 16.
+     - strongarm (row comparator_polarity) and calstep (row calstep_verdict) on transistors; the model part is listed in ``signoff/pending``

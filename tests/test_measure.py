@@ -95,6 +95,16 @@ def test_pa_missing_and_garbled_input(tmp_path, capsys):
     assert measure.main(["pa", str(pa_table(tmp_path)), "--out", "v(nowhere)"] + SUPPLIES) == 1
 
 
+def test_repeated_time_is_kept_once_and_backwards_time_fails(tmp_path):
+    path = tmp_path / "times.txt"
+    path.write_text("time v(a)\n0 1\n1e-12 2\n1e-12 3\n2e-12 4\n")
+    table = measure.read_table(path)
+    assert list(table["v(a)"]) == [1, 3, 4]
+    path.write_text("time v(a)\n0 1\n2e-12 2\n1e-12 3\n3e-12 4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
 # settle and wake
 
 def settle_table(tmp_path, rising=True, tau=10e-9, start=5e-9):
