@@ -31,6 +31,41 @@ Gate driver
 
 **The driver sized for 4 pF could not swing the boosted gates.** The first integrated pa run at tt reached only 0.73 V on the switch gates. A fifth taper stage (the first cut's final inverter) now drives a final stage three times wider (1.5 mm nmos, 3 mm pmos), and the rail switch and its decoupling were doubled. Simply scaling every stage by three broke the chain at ss_cold (-50.7 dBm), because the self-biased first stage's coupling ratio fell.
 
+**The extra taper stage turned the rest state over.** With five inversions in the taper, the first stage's pull-up made both switch gates rest high, and the rfstart bench caught it at ff_hot (1.10 V) and ss_cold (0.95 V), with a 4.8 V cascode peak when RF started. The first stage now has a pull-down instead, which rests its output high so that both gates rest low again (0.5 mV at ff_hot and ss_cold), and its nmos is widened to 56 um to win back duty cycle. The first stage's nmos width trades output power at ss_cold against the rest state at ff_hot. In pa runs at ss_cold and ss_hot, 40 um gave -4.1 and 14.6 dBm, 48 um 6.7 and 15.0 dBm, 56 um 12.3 and 15.1 dBm, and 80 um 15.5 and 14.3 dBm, but from 64 um up both gates rest high at ff_hot. We kept 56 um, because a resting gate shorts vdd_pa through half the primary. A rest state that does not lean on the taper's trip points is the proper fix.
+
+**When RF stops, a cascode sees more than 5 V at ff_hot.** The gates rest low, but the half whose gate is high when RF stops keeps conducting until the AC-coupled stages relax, and its primary current is then cut abruptly. The rfstart bench reads 5.4 V on a cascode at ff_hot (3.3 V at ss_cold). The turn-off is not soft yet, and the row stays pending.
+
+Output power at the slow corners
+--------------------------------
+
+Output power at ss_hot and ss_cold is the design's principal risk, and three attempts are recorded so far. All are schematic runs with estimated wire loads at code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stack and bias
+     - ss_hot
+     - ss_cold
+     - Run
+   * - 1
+     - 2 mm lv under 2.5 mm hv, boost, 1.0 pF output cmim
+     - 13.97 dBm
+     -
+     - block bench, ideal 2 ohm gate drive
+   * - 2
+     - 3 mm lv under 4.5 mm hv, boost, 1.84 pF output cmim
+     - 15.36 dBm (15.06 whole PA)
+     - 15.87 dBm (12.31 whole PA)
+     - block bench with ideal drive; whole PA from the pa bench in ``signoff sim``
+   * - 3
+     - 3 mm lv under 3 mm hv, pumped static cascode gate
+     - 14.10 dBm (12.22 whole PA)
+     - 14.86 dBm (13.61 whole PA)
+     - block bench with ideal 0.5 ohm drive; whole PA from the pa bench
+
+The stack's loss resistance at ss_hot is 1.46 ohm per half in attempt 2 (2.01 ohm in attempt 3), and the drains carry about 2.9 pF per half at code 16, against 1.3 pF in the plan. The whole PA falls short of the block bench mainly through the driver's edges and duty cycle at the slow corners. The next levers are a cascode-gate restore that clamps (an nmos gated by its own half's drain gave 0.25 dB more at ss_hot in a block bench), and a rest state for the driver that leaves its trip points free for duty cycle.
+
 Calibration sense path
 ----------------------
 

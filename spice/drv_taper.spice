@@ -10,12 +10,12 @@ XSLN sleep en_slow vss vss sg13_hv_nmos w=60u l=0.45u ng=6
 XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 
 * rail switch
-* 6 mm keeps the average drop under 30 mV at every corner.
+* 12 mm for the boosted final stage's current, about 170 mA at tt.
 * Its gate at vdd in power-down reverses its Vgs by vdd - vdd_pa to cut leakage
 XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=12000u l=0.13u ng=1200
 
 * rail decoupling
-* about 130 pF, it carries the final stage's edge current
+* about 260 pF, it carries the final stage's edge current
 XDEC0 rail vss cap_cmim w=70u l=70u
 XDEC1 rail vss cap_cmim w=70u l=70u
 XDEC2 rail vss cap_cmim w=70u l=70u
@@ -54,14 +54,16 @@ XDEC31 rail vss cap_cmim w=70u l=70u
 * Stage widths step by about 2.2 and the pmos is 2.5 times the nmos, which keeps rise and fall
 * delays equal at ss. A skew grows from stage to stage there, because the devices sit near threshold
 * at 0.95 V and each edge inherits the slope of the one before.
-* The pull-up from the rail holds the first stage about 50 mV below its trip point when no RF is
-* present, so the second stage reads it as low and both switch gates rest low. The first stage's
-* wider pmos (3.5 times) gives back the duty cycle that the offset costs.
+* The pull-down holds the first stage below its trip point when no RF is present, so its output
+* rests high and, after five inversions and the final stage, both switch gates rest low. Its
+* wider nmos gives back some of the duty cycle that the offset costs; at ss_cold a wider nmos
+* gives more power but loses the rest state at ff_hot.
+* The fifth stage is the first cut's final inverter and drives a final stage three times wider.
 XT1CP in_p bias1_p cap_cmim w=24u l=24u
 XT1RP mid1_p bias1_p vss rppd w=0.5u l=30u b=0
-XT1UP rail bias1_p vss rppd w=0.5u l=270u b=0
-XT1NP mid1_p bias1_p vss vss sg13_lv_nmos w=32u l=0.13u ng=8
-XT1PP mid1_p bias1_p rail rail sg13_lv_pmos w=112u l=0.13u ng=28
+XT1DP bias1_p vss vss rppd w=0.5u l=270u b=0
+XT1NP mid1_p bias1_p vss vss sg13_lv_nmos w=56u l=0.13u ng=14
+XT1PP mid1_p bias1_p rail rail sg13_lv_pmos w=64u l=0.13u ng=16
 XT2NP mid2_p mid1_p vss vss sg13_lv_nmos w=50u l=0.13u ng=10
 XT2PP mid2_p mid1_p rail rail sg13_lv_pmos w=125u l=0.13u ng=25
 XT3NP mid3_p mid2_p vss vss sg13_lv_nmos w=110u l=0.13u ng=22
@@ -74,9 +76,9 @@ XT5PP out_p mid4_p rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
 * half n
 XT1CN in_n bias1_n cap_cmim w=24u l=24u
 XT1RN mid1_n bias1_n vss rppd w=0.5u l=30u b=0
-XT1UN rail bias1_n vss rppd w=0.5u l=270u b=0
-XT1NN mid1_n bias1_n vss vss sg13_lv_nmos w=32u l=0.13u ng=8
-XT1PN mid1_n bias1_n rail rail sg13_lv_pmos w=112u l=0.13u ng=28
+XT1DN bias1_n vss vss rppd w=0.5u l=270u b=0
+XT1NN mid1_n bias1_n vss vss sg13_lv_nmos w=56u l=0.13u ng=14
+XT1PN mid1_n bias1_n rail rail sg13_lv_pmos w=64u l=0.13u ng=16
 XT2NN mid2_n mid1_n vss vss sg13_lv_nmos w=50u l=0.13u ng=10
 XT2PN mid2_n mid1_n rail rail sg13_lv_pmos w=125u l=0.13u ng=25
 XT3NN mid3_n mid2_n vss vss sg13_lv_nmos w=110u l=0.13u ng=22
