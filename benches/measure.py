@@ -145,21 +145,25 @@ def cycle_means(time, value, start, freq):
     return ends, means
 
 
-def tail_count(values):
-    """Cycles in the last fifth of a record, which must already be settled."""
-    return max(2, len(values) // 5)
+def last_exit(ends, error, tolerance, start):
+    """Time from start to the end of the last cycle whose error exceeds tolerance.
 
-
-def settle_time(time, value, start, freq, tolerance):
-    """Time from start until the per-cycle mean stays within tolerance of its last value."""
-    ends, means = cycle_means(time, value, start, freq)
-    error = np.abs(means - means[-1])
-    if np.any(error[-tail_count(means):] > tolerance / 2):
+    The last fifth of the record must lie within half the tolerance, or the
+    record ended before the signal settled.
+    """
+    tail = max(2, len(error) // 5)
+    if np.any(error[-tail:] > tolerance / 2):
         raise MeasureError("still moving over the last fifth of the data")
     outside = np.nonzero(error > tolerance)[0]
     if outside.size == 0:
         return ends[0] - start
     return ends[outside[-1]] - start
+
+
+def settle_time(time, value, start, freq, tolerance):
+    """Time from start until the per-cycle mean stays within tolerance of its last value."""
+    ends, means = cycle_means(time, value, start, freq)
+    return last_exit(ends, np.abs(means - means[-1]), tolerance, start)
 
 
 def cycle_power_db(time, value, start, freq, load):
@@ -179,13 +183,7 @@ def cycle_power_db(time, value, start, freq, load):
 def wake_time(time, value, start, freq, load, final_dbm, window_db):
     """Time from start until every later cycle's power lies within window_db of final_dbm."""
     ends, power = cycle_power_db(time, value, start, freq, load)
-    error = np.abs(power - final_dbm)
-    if np.any(error[-tail_count(power):] > window_db / 2):
-        raise MeasureError("output power not settled over the last fifth of the data")
-    outside = np.nonzero(error > window_db)[0]
-    if outside.size == 0:
-        return ends[0] - start
-    return ends[outside[-1]] - start
+    return last_exit(ends, np.abs(power - final_dbm), window_db, start)
 
 
 # raw files and netlists for device peaks
