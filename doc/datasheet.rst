@@ -62,7 +62,69 @@ Calibration samples the output envelope, moves the code, and compares the new en
 Performance
 -----------
 
-PERFORMANCE
+Figures from run CI 6d23c9e (``bash .ci/run`` on a clean clone of commit 6d23c9e), schematics with estimated wire loads, code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Output power (dBm)
+     - 16.85
+     - 15.06
+     - 12.31
+     - 17.78
+     - at least 16
+   * - PAE (%)
+     - 16.5
+     - 14.7
+     - 10.6
+     - 15.1
+     - at least 25
+   * - DC power, both supplies (mW)
+     - 287
+     - 211
+     - 152
+     - 391
+     - at most 200 at tt
+   * - Wake to within 1 dB (ns)
+     - 35.7
+     - 68.0
+     - 73.8
+     - 20.9
+     - at most 200
+   * - Input-stage settling (ns)
+     - 40.2
+     - 46.7
+     - 41.8
+     - 36.9
+     - at most 100
+   * - Largest lv / hv device peak (V), codes 0, 16, 31
+     -
+     -
+     -
+     - 1.286 / 2.61
+     - 1.32 / 3.63
+   * - Power-down current (uA)
+     -
+     -
+     -
+     - 0.87
+     - at most 5
+   * - Comparator offset sigma (mV), 10 samples
+     - 2.11
+     -
+     -
+     -
+     - 0.7 (own row)
+
+The second harmonic is at least 30.3 dB below the fundamental over ten mismatch samples at tt. One calibration step on transistors at tt (code 16 to 24) raised the envelope by 12.6 mV, and both comparator decisions named the right code.
+
+With en high and no RF, both switch gates rest low (0.5 mV at ss_cold). When RF stops at ff_hot, one cascode still sees 5.4 V, above its rating; the turn-off is not soft yet.
 
 Plots
 -----

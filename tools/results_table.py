@@ -57,9 +57,11 @@ def main():
 
     pending = {}
     for line in Path(args.pending).read_text().splitlines():
-        if line.startswith("korbal:spec:"):
-            key, _, reason = line.partition(" ")
+        key, _, reason = line.partition(" ")
+        if key.startswith("korbal:spec:"):
             pending[key.split(":")[2].split("/")[0]] = reason.strip()
+        elif key.startswith("row_"):
+            pending[key[len("row_"):]] = reason.strip()
 
     print("| row | figure | worst | at | limit | status | from | run |")
     print("|---|---|---|---|---|---|---|---|")
@@ -70,6 +72,8 @@ def main():
         kind = "stretch" if row.get("stretch") else ""
         if found is None:
             status = "pending, not built" if name in pending else "not measured"
+            if kind:
+                status += " (stretch)"
             print(f"| {name} | {row['figure']} | | | {limit_text(row)} {unit} | {status} | | |")
             continue
         where, value, _, netlist = found
