@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/korbal.toml
 
-.PHONY: all test pytest signoff sim sizing clean
+.PHONY: all test pytest signoff sim sizing results plots clean
 
 all: test
 
@@ -22,6 +22,14 @@ sim:
 
 sizing:
 	$(PYTHON) design/sizing.py
+
+# README table and datasheet plots from the last whole run (plots need matplotlib)
+RUN ?= $(shell git rev-parse --short HEAD)
+results:
+	$(PYTHON) tools/results_table.py build/signoff/korbal/spec/values.csv --run "$(RUN)"
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/korbal/spec --label "$(RUN)" --out doc
 
 clean:
 	rm -rf build .pytest_cache
