@@ -23,8 +23,8 @@ First review
    * - DR-2
      - An unclamped boost on the cascode gate is centred on the divider tap, so at ff_hot the off-phase gate sits near 0.95 V, the cascode source near 0.3 V, and |Vds| reaches 3.62 to 3.9 V.
      - serious
-     - A restore switch clamps each cascode gate to the tap while its half is off. The tap ratio is at least 0.95.
-     - stress at ff_hot, codes 0, 16 and 31 (row stress_hv)
+     - Planned: a restore switch clamps each cascode gate to the tap while its half is off, with a tap ratio of at least 0.95. Built: a cross-coupled sg13_hv restore, which cannot clamp (its threshold rises to about 1 V with its source above the substrate), and 150 ohm from the tap, so the gate swings centred on the tap (ratio 0.98). The rating still holds because the drains peak at only about 2.9 V at ff_hot. A restore gated by its own half's drain is the next step.
+     - stress at ff_hot, codes 0, 16 and 31 (row stress_hv, 2.61 V in run CI 6d23c9e)
    * - DR-3
      - At ss and -40 C, Vtn + abs(Vtp) exceeds vdd_pa of 0.95 V, so a resistive-feedback inverter biases both devices below threshold and the chain never squares up.
      - serious
@@ -43,7 +43,7 @@ First review
    * - DR-6
      - The drains' even-harmonic common mode drives an on unit's switch nodes negative and puts 3.1 to 3.6 V across an off switch.
      - serious
-     - A cmim from each unit's middle node to vss, switch nodes biased from vdd_pa when off, gate resistors large enough that the gate rides its channel.
+     - A cmim from each unit's middle node to vss, switch nodes biased from vdd_pa when off, 100 kohm gate resistors so that the gate rides its channel. The bank switches saw at most 2.48 V on any terminal pair in a block bench at ff_hot.
      - stress at ff_hot code 0 (row stress_hv)
    * - DR-7
      - Output power moves only about 0.03 dB a code near code 16, so a one-code hill-climb is decided by the comparator's offset.
@@ -53,17 +53,17 @@ First review
    * - DR-8
      - A comparator offset budgeted at one sigma ends a climb 0.5 dB below the peak at three sigma.
      - serious
-     - Offset sigma at most 0.7 mV before swapping. The model runs calibration at the three-sigma bound.
+     - Offset sigma at most 0.7 mV before swapping. The model runs calibration at the three-sigma bound. The first-cut comparator reaches 2.1 mV sigma, so the row is pending.
      - strongarm bench with ten fixed-seed mismatch samples (row comparator_offset); the model's cal row (not built yet)
    * - DR-9
      - The switch gate is 3 to 4 pF, so the driver takes 45 to 65 mW at tt, not 30 mW.
      - minor
-     - Budget 65 mW for the driver and take PAE from the pa bench.
+     - Budget 65 mW for the driver and take PAE from the pa bench. With the boost's load the driver takes about 160 mW at tt, so pdc (287 mW) and pae are pending.
      - pa at tt (rows pdc, pae)
    * - DR-10
      - The cmim corners and the specification's 10% tank spread exhaust a bank of 15% either way.
      - minor
-     - A bank of at least 25% either way, with code 16 at the mean of the corners.
+     - A bank of at least 25% either way, with code 16 at the mean of the corners. The first cut spans 15 to 21% either way of the drain capacitance, which meets the specification's 15% but not the plan's 25%.
      - the model's cal row with the tank at 0.9 and 1.1 times nominal (not built yet)
    * - DR-11
      - With en dropped mid-calibration and cal_clk stopped the logic kept its state, a short cal_start pulse could be lost, and the outputs were unknown for two clock edges.
