@@ -2,7 +2,8 @@
 .subckt drv_final in_p in_n gate_p gate_n rail en vdd vss
 
 * half p
-* 40 ps edges at tt into the switch gate and boost cap, pmos twice the nmos to balance them at ss
+* about 13 pF a half (switch gate plus the boost cmims in series with the cascode gate),
+* so three times the first cut; pmos twice the nmos to balance the edges at ss
 XFNP gate_p in_p vss vss sg13_lv_nmos w=1500u l=0.13u ng=300
 XFPP gate_p in_p rail rail sg13_lv_pmos w=3000u l=0.13u ng=600
 
