@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Class-E load network and balun sizing for korbal.
 
-Sokal's shunt-capacitor equations size one half; the 1:1 balun then acts as
-the parallel matching network. The first table checks the equations against
-the reference's worked single-ended design, the others are korbal's own.
+Sokal's shunt-capacitor equations size one half, and the 1:1 balun then acts
+as the parallel matching network, as in "A 2.4 GHz Differential Class-E Power
+Amplifier with on-Chip Transformers for Bluetooth Systems" (equations (1) to
+(12)). The first table checks the equations against that paper's worked
+single-ended design (Table 1, which holds at 1.2 V), the others are korbal's own.
 """
 
 import argparse
