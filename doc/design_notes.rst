@@ -64,7 +64,7 @@ Output power at ss_hot and ss_cold is the design's principal risk, and three att
      - 14.86 dBm (13.61 whole PA)
      - block bench with ideal 0.5 ohm drive; whole PA from the pa bench
 
-The stack's loss resistance at ss_hot is 1.46 ohm per half in attempt 2 (2.01 ohm in attempt 3), and the drains carry about 2.9 pF per half at code 16, against 1.3 pF in the plan. The whole PA falls short of the block bench mainly through the driver's edges and duty cycle at the slow corners. The next levers are a cascode-gate restore that clamps (an nmos gated by its own half's drain gave 0.25 dB more at ss_hot in a block bench), and a rest state for the driver that leaves its trip points free for duty cycle.
+The stack's loss resistance at ss_hot is 1.46 ohm per half in attempt 2 (2.01 ohm in attempt 3), and the drains carry about 2.9 pF per half at code 16, against 1.3 pF in the plan. The whole PA falls short of the block bench mainly through the driver's edges and duty cycle at the slow corners. ``design/sizing.py --cout-pf 1.0 1.5 1.84 2.2`` shows why the drains swing so little. With the lumped balun, a class-E match needs 1.30 pF per drain at a 1.0 pF output cmim and only 0.15 pF at the 1.84 pF that the block bench found best, so with 2.9 pF on each drain no output cmim gives a class-E load. The drains then peak at 2.3 to 2.9 V instead of about 3.6 times vdd_pa, and the balun circulates current to resonate out the excess. Less drain capacitance for the same loss resistance is therefore worth more than any other change. The next levers are a cascode-gate restore that clamps (an nmos gated by its own half's drain gave 0.25 dB more at ss_hot in a block bench), and a rest state for the driver that leaves its trip points free for duty cycle.
 
 Calibration sense path
 ----------------------
