@@ -9,7 +9,7 @@ vswap swap_src 0 0
 vclk clk_src 0 0
 
 .save v(rf_out) v(vdd_pa) v(vdd) i(vpa) i(vcore) v(xdut.drain_p) v(xdut.drain_n)
-* the cascode bias pump settles within about 100 ns of the operating point
+* the boosted cascode gates settle within about 100 ns of the operating point
 .tran 1p 120n 100n 2p
 
 .control

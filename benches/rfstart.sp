@@ -16,6 +16,8 @@ vclk clk_src 0 0
 
 .control
 run
+* Only the stack's nodes are saved over 130 ns; saving every node for benches/measure.py peaks
+* would write a raw file of about a gigabyte, so the peaks are taken here.
 * elementwise larger of two vectors is (a + b + |a - b|) / 2
 let lv_vds_p = abs(v(xdut.xswitch.mid_p))
 let lv_vgd_p = abs(v(xdut.xswitch.mid_p) - v(xdut.gate_p))

@@ -78,3 +78,10 @@ Calibration sense path
 **The detector settles more slowly with its loads.** With the sample-and-hold and the comparator attached, env settles with a 38 ns time constant and held with 48 ns at tt. The plan's two clock periods (100 ns) after a code move leave about 7% of a step; about 200 ns is needed for full settling. The calibration logic, when written, must wait that long.
 
 **The comparator's offset is 1.86 mV sigma, against 0.7 mV.** On 0.95 to 1.1 V the StrongARM has a gain of only about 3 before the latch fires, so the latch's mismatch reaches the input, and the kit draws a 2 nm length mismatch for each instance that width does not average out. Changing the tail, latch and switch sizes, or splitting devices into separate instances, did not go below about 1 mV. A preamplifier or a much larger input pair with a larger hold capacitor is needed. The decision time is also 3.97 ns at ss_cold and 2.95 ns at ss_hot against 2 ns, because Vtn + abs(Vtp) is close to vdd_pa at ss. Both rows are pending.
+
+Benches
+-------
+
+**The enabled operating point is not the steady state.** The boosted cascode gates take about 100 ns to settle from the operating point, and a 14 ns pa run read about 0.5 dB high at ss_hot. The pa, stress and wake benches now run 100 ns before they measure, and ``benches/measure.py`` refuses a pa window whose power differs from the window before it by more than 0.05 dB.
+
+**ngspice printed two points at one breakpoint.** With eight digits, two time points of one mismatch sample printed equal, and the measurement refused the file, so the second-harmonic row lost a sample. The decks now print twelve digits, and the measurement keeps the later of two equal times while still refusing time that goes backwards.
