@@ -19,9 +19,14 @@
 .param next3={floor(code_next/8)-2*floor(code_next/16)}
 .param next4={floor(code_next/16)-2*floor(code_next/32)}
 
-* supplies at the pins
-vpa vdd_pa 0 {vdd_pa}
-vcore vdd 0 {vdd}
+* supplies through the bond wires
+* vss is the down-bonded ground and stays ideal.
+vpa pa_src 0 {vdd_pa}
+lbond_pa pa_src pa_wire 1n
+rbond_pa pa_wire vdd_pa 0.1
+vcore core_src 0 {vdd}
+lbond_core core_src core_wire 1n
+rbond_core core_wire vdd 0.1
 
 * RF drive, antiphase legs of 25 ohm, 0 dBm available
 vrf_p rf_src_p 0 pulse(-0.25 0.25 {rf_delay} {edge} {edge} {period/2-edge} {period} {rf_cycles})

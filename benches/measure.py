@@ -109,16 +109,18 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def pa_figures(table, out, supplies, cycles, freq, load, pin_mw, settled_db=0.05):
+def pa_figures(table, out, supplies, cycles, freq, load, pin_mw, settled_db=0.05, gap=20e-9):
     time = column(table, "time")
     start = last_cycles(time, cycles, freq)
     v_out = column(table, out)
     first = abs(harmonic(time, v_out, start, cycles, freq, 1))
-    # the window before must give the same power, or the run was not in steady state
-    before = abs(harmonic(time, v_out, start - cycles / freq, cycles, freq, 1))
+    # a window a gap earlier must give the same power, or the run was still drifting
+    earlier = start - round(gap * freq) / freq
+    before = abs(harmonic(time, v_out, earlier, cycles, freq, 1))
     if first <= 0 or before <= 0 or abs(20 * math.log10(first / before)) > settled_db:
         raise MeasureError(
-            f"output not settled: the last {cycles} cycles and the {cycles} before differ by more than {settled_db} dB")
+            f"output not settled: the last {cycles} cycles and those {gap*1e9:.0f} ns earlier "
+            f"differ by more than {settled_db} dB")
     second = abs(harmonic(time, v_out, start, cycles, freq, 2))
     pout = first ** 2 / (2 * load)
     p2 = second ** 2 / (2 * load)
@@ -131,7 +133,35 @@ def pa_figures(table, out, supplies, cycles, freq, load, pin_mw, settled_db=0.05
         "pae_pct": round(100 * (pout - pin_mw * 1e-3) / pdc, 2),
         "h2_supp_db": round(10 * math.log10(pout / p2), 2) if p2 > 0 else 200.0,
     }
-    return figures
+    return figures, start
+
+
+def wire_power(table, volt_name, far_name, ohms, start, cycles, freq):
+    """Power delivered through a wire of known resistance, read at its far end."""
+    time = column(table, "time")
+    near = column(table, volt_name)
+    far = column(table, far_name)
+    return mean_over(time, far * (near - far) / ohms, start, cycles, freq)
+
+
+def duty_cycle(time, value, start, cycles, freq):
+    """Share of each cycle above the midpoint of the signal's own swing."""
+    _, samples = resample(time, value, start, cycles, freq)
+    low, high = float(np.min(samples)), float(np.max(samples))
+    if high - low < 0.1:
+        raise MeasureError(f"swing of {high - low:.3f} V is too small for a duty cycle")
+    return float(np.mean(samples > (low + high) / 2))
+
+
+def phase_levels(time, value, gate, start, cycles, freq):
+    """Median of value while gate is above and below the midpoint of its swing."""
+    _, samples = resample(time, value, start, cycles, freq)
+    _, gates = resample(time, gate, start, cycles, freq)
+    middle = (np.min(gates) + np.max(gates)) / 2
+    on = gates > middle
+    if not on.any() or on.all():
+        raise MeasureError("the gate never crosses its midpoint")
+    return float(np.median(samples[on])), float(np.median(samples[~on]))
 
 
 def cycle_means(time, value, start, freq):
@@ -337,6 +367,13 @@ def supply_pairs(values):
     return pairs
 
 
+def split_names(value, count):
+    parts = value.split(",")
+    if len(parts) != count or not all(parts):
+        raise MeasureError(f"expected {count} comma-separated names, got {value!r}")
+    return parts
+
+
 def emit(figures):
     for name, value in figures.items():
         print(f"{name} = {value}")
@@ -355,6 +392,11 @@ def main(argv=None):
     pa.add_argument("--load", type=float, default=50.0)
     pa.add_argument("--pin-mw", type=float, default=1.0)
     pa.add_argument("--settled-db", type=float, default=0.05)
+    pa.add_argument("--gap-ns", type=float, default=20.0, help="distance of the settling check's window")
+    pa.add_argument("--driver", help="PIN,FAR,OHMS: the driver's supply wire")
+    pa.add_argument("--duty", help="GATE_P,GATE_N: the switch gates")
+    pa.add_argument("--levels", help="CASC,GATE,TAP: a cascode gate, its switch gate and the divider tap")
+    pa.add_argument("--ripple", help="a supply node whose second harmonic is printed in mV")
 
     settle = commands.add_parser("settle", help="settling of a per-cycle mean")
     settle.add_argument("file")
@@ -385,8 +427,32 @@ def main(argv=None):
     try:
         if args.command == "pa":
             table = read_table(args.file)
-            emit(pa_figures(table, args.out, supply_pairs(args.supply), args.cycles,
-                            args.freq, args.load, args.pin_mw, args.settled_db))
+            figures, start = pa_figures(table, args.out, supply_pairs(args.supply), args.cycles,
+                                        args.freq, args.load, args.pin_mw, args.settled_db,
+                                        args.gap_ns * 1e-9)
+            time = column(table, "time")
+            if args.driver:
+                pin, far, ohms = split_names(args.driver, 3)
+                power = wire_power(table, pin, far, float(ohms), start, args.cycles, args.freq)
+                if power <= 0:
+                    raise MeasureError(f"driver power {power} W is not positive")
+                figures["drv_mw"] = round(power * 1e3, 2)
+            if args.duty:
+                duties = [100 * duty_cycle(time, column(table, name), start, args.cycles, args.freq)
+                          for name in split_names(args.duty, 2)]
+                figures["duty_pct"] = round(max(duties, key=lambda d: abs(d - 50)), 2)
+            if args.levels:
+                casc, gate, tap = split_names(args.levels, 3)
+                on, off = phase_levels(time, column(table, casc), column(table, gate),
+                                       start, args.cycles, args.freq)
+                tap_v = mean_over(time, column(table, tap), start, args.cycles, args.freq)
+                figures["casc_on_v"] = round(on, 3)
+                figures["casc_off_v"] = round(off, 3)
+                figures["tap_v"] = round(tap_v, 3)
+            if args.ripple:
+                ripple = abs(harmonic(time, column(table, args.ripple), start, args.cycles, args.freq, 2))
+                figures["ripple_mv"] = round(ripple * 1e3, 1)
+            emit(figures)
         elif args.command == "settle":
             table = read_table(args.file)
             names = [n for n in table if n != "time"]

@@ -18,11 +18,11 @@
 * to shorting them and cost 1.5 to 3 dB in ideal-switch runs. Output power
 * moves by about 0.15 dB between kh = 0.2 and 0.4.
 *
-* The cmim shunt at rf_out sets the load seen at the drains. 1.84 pF gives the
-* most output power with about 2.8 pF per drain. 1.0 pF loses about 0.5 dB
-* and 2.2 pF about 0.2 dB.
+* The cmim shunt at rf_out sets the load seen at the drains. With about 3 pF
+* per drain no value gives a class-E match, so it is chosen for the most output
+* power at ss_hot, code 16 (the stage bench): 1.94 pF.
 
-.subckt balun drain_p drain_n ct rf_out vss
+.subckt balun drain_p drain_n ct rf_out vss wout=36u
 .param kh=0.4
 .param lhalf={2.7n/(2*(1+kh))}
 .param kps={0.7*sqrt((1+kh)/2)}
@@ -43,6 +43,6 @@ Kpri_p Lpri_p Lsec {kps}
 Kpri_n Lpri_n Lsec {kps}
 
 * output shunt
-Xout rf_out vss cap_cmim w=35u l=35u ; 1.84 pF
+Xout rf_out vss cap_cmim w={wout} l={wout}
 
 .ends balun

@@ -1,52 +1,53 @@
-* korbal cascode gate bias with boost and restore
+* korbal cascode gate bias: divider, boost and drain-gated restore
 
-.subckt casc_bias casc_p casc_n gate_p gate_n en vdd vss
+.subckt casc_bias casc_p casc_n gate_p gate_n drain_p drain_n en vdd vss
 
-* enable inverter
-Xenb_p enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; static, minimum useful size
-Xenb_n enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* enable, slow to release the cascode gates
+* enb falls at once when en rises, so the bias wakes within a few ns. It rises through
+* 20 kohm when en falls, so the cascode gates stay up for about 10 ns while the driver
+* stops and the drains ring down, and only then ramp to vss.
+Xenb_p enb_top en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+Xenb_r enb_top enb vss rppd w=0.5u l=39u ; 20 kohm
+Xenb_n enb en vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xenb_c enb vss cap_cmim w=16u l=16u ; 0.38 pF, with the gates it loads about 12 ns
 
 * divider, ratio 0.98
 * The enable switch sits at the top so that the tap falls to vss in power-down.
-* At the bottom it would leave the tap at vdd, driving current through the dc
-* resistors into the pull-downs.
 Xdiv_en div_high enb vdd vdd sg13_hv_pmos w=200u l=0.45u ng=40 ; about 0.1 kohm at ss_cold
 Xdiv_top div_high tap vss rppd w=4u l=2u ; 150 ohm
 Xdiv_bot tap vss vss rppd w=1u l=59u ; about 15 kohm, under 100 uA at ff_hot
-Xtap_dec tap vss cap_cmim w=60u l=60u ; 5.4 pF, the two halves' currents cancel here
+Xtap_dec tap vss cap_cmim w=60u l=60u ; 5.4 pF, the two halves' restore currents cancel here
 
 * power-down pull-downs
-Xdown_p casc_p enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; discharges 55 pF well inside the wake time
+Xdown_p casc_p enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; ramps 28 pF down over about 40 ns
 Xdown_n casc_n enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * boost, half p
-Xboost_p0 casc_p gate_p cap_cmim w=70u l=70u ; 6 x 7.35 pF against about 10 pF of cascode gate
-Xboost_p1 casc_p gate_p cap_cmim w=70u l=70u
-Xboost_p2 casc_p gate_p cap_cmim w=70u l=70u
-Xboost_p3 casc_p gate_p cap_cmim w=70u l=70u
-Xboost_p4 casc_p gate_p cap_cmim w=70u l=70u
-Xboost_p5 casc_p gate_p cap_cmim w=70u l=70u
+* 4 x 4.7 pF against about 9.5 pF of cascode gate lifts the on-phase gate by about 0.6 V
+* at ss_hot; more only loads the driver.
+Xboost_p0 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p1 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p2 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p3 casc_p gate_p cap_cmim w=56u l=56u
 
 * boost, half n
-Xboost_n0 casc_n gate_n cap_cmim w=70u l=70u ; 6 x 7.35 pF against about 10 pF of cascode gate
-Xboost_n1 casc_n gate_n cap_cmim w=70u l=70u
-Xboost_n2 casc_n gate_n cap_cmim w=70u l=70u
-Xboost_n3 casc_n gate_n cap_cmim w=70u l=70u
-Xboost_n4 casc_n gate_n cap_cmim w=70u l=70u
-Xboost_n5 casc_n gate_n cap_cmim w=70u l=70u
+Xboost_n0 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n1 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n2 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n3 casc_n gate_n cap_cmim w=56u l=56u
 
-* dc level
-* The cascode gates take their dc level from the tap through 150 ohm, so each
-* gate swings about the tap rather than above it. The cross-coupled restore
-* cannot clamp the low level: its source sits near 1 V above the substrate,
-* which lifts its threshold to about 1 V, more than the 0.7 V boost that drives
-* it. Without these resistors the resting level drifted for microseconds and
-* depended on how the PA started.
-Xdc_p tap casc_p vss rppd w=4u l=2u ; 150 ohm, about 24 ns on 55 pF with the tap's source resistance
-Xdc_n tap casc_n vss rppd w=4u l=2u
+* restore
+* Each gate is returned to the tap by an hv nmos whose gate is its own half's drain.
+* While the half is off its drain is 2 to 4 V, far above the restore's threshold of
+* 0.9 V with its source 1 V above the substrate, so it clamps the off-phase level to
+* the tap. While the half conducts the drain is near vss and the restore is off.
+Xrestore_p tap drain_p casc_p vss sg13_hv_nmos w=200u l=0.45u ng=40 ; 0.45 pF on the drain
+Xrestore_n tap drain_n casc_n vss sg13_hv_nmos w=200u l=0.45u ng=40
 
-* restore, cross-coupled
-Xrestore_p tap casc_n casc_p vss sg13_hv_nmos w=200u l=0.45u ng=40 ; barely conducts, see above
-Xrestore_n tap casc_p casc_n vss sg13_hv_nmos w=200u l=0.45u ng=40
+* dc level without RF
+* 10 kohm holds the gates at the tap when the drains are still; the restore takes over
+* within about 25 ns of the first cycles.
+Xdc_p tap casc_p vss rppd w=0.5u l=19.7u
+Xdc_n tap casc_n vss rppd w=0.5u l=19.7u
 
 .ends casc_bias

@@ -30,16 +30,19 @@ def uneven_time(stop, step=2e-12, seed=3):
 
 # pa
 
-def pa_table(tmp_path, amplitude=2.0, second=0.02, i_pa=-0.1, i_core=-0.01, drift=0.0):
-    t = uneven_time(10e-9)
+def pa_table(tmp_path, amplitude=2.0, second=0.02, i_pa=-0.1, i_core=-0.01, drift=0.0, extra=None):
+    t = uneven_time(30e-9)
     w = 2 * math.pi * F0
     envelope = amplitude * (1 + drift * t / 10e-9)
     v = envelope * np.cos(w * t + 0.3) + second * np.sin(2 * w * t)
-    return write_table(tmp_path / "pa.txt", {
+    columns = {
         "time": t, "v(rf_out)": v,
         "v(vdd_pa)": np.full_like(t, 1.0), "i(vpa)": np.full_like(t, i_pa),
         "v(vdd)": np.full_like(t, 1.2), "i(vcore)": np.full_like(t, i_core),
-    })
+    }
+    for name, make in (extra or {}).items():
+        columns[name] = make(t)
+    return write_table(tmp_path / "pa.txt", columns)
 
 
 SUPPLIES = ["--supply", "v(vdd_pa),i(vpa)", "--supply", "v(vdd),i(vcore)"]
@@ -72,9 +75,81 @@ def test_pa_half_amplitude_is_six_db_down(tmp_path, capsys):
 
 
 def test_pa_refuses_a_run_still_settling(tmp_path, capsys):
-    # 4% of amplitude over 10 ns is about 0.14 dB between the last two windows
-    code, _ = run(capsys, ["pa", str(pa_table(tmp_path, drift=0.04))] + SUPPLIES)
+    # 1% of amplitude over 10 ns is about 0.17 dB between windows 20 ns apart
+    code, _ = run(capsys, ["pa", str(pa_table(tmp_path, drift=0.01))] + SUPPLIES)
     assert code == 1
+
+
+def test_pa_settling_window_is_twenty_ns_back(tmp_path, capsys):
+    # a slow drift of 0.1% per 10 ns passes the 0.05 dB guard at 20 ns
+    code, _ = run(capsys, ["pa", str(pa_table(tmp_path, drift=0.001))] + SUPPLIES)
+    assert code == 0
+    code, _ = run(capsys, ["pa", str(pa_table(tmp_path, drift=0.001)), "--gap-ns", "25",
+                           "--settled-db", "0.01"] + SUPPLIES)
+    assert code == 1
+
+
+def square(duty, low=0.0, high=1.0, phase=0.0):
+    def make(t):
+        position = (t * F0 + phase) % 1.0
+        return np.where(position < duty, high, low)
+    return make
+
+
+def test_pa_driver_power_known_answer(tmp_path, capsys):
+    extra = {"v(pin)": lambda t: np.full_like(t, 1.0), "v(far)": lambda t: np.full_like(t, 0.998)}
+    code, f = run(capsys, ["pa", str(pa_table(tmp_path, extra=extra)), "--driver", "v(pin),v(far),0.02"]
+                  + SUPPLIES)
+    assert code == 0
+    # 2 mV over 20 mohm is 0.1 A, delivered at 0.998 V
+    assert f["drv_mw"] == pytest.approx(99.8, abs=0.05)
+    code, _ = run(capsys, ["pa", str(pa_table(tmp_path, extra=extra)), "--driver", "v(far),v(pin),0.02"]
+                  + SUPPLIES)
+    assert code == 1
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pa_duty_reports_the_worse_gate(tmp_path, capsys, swap):
+    duties = [0.47, 0.54]
+    if swap:
+        duties.reverse()
+    extra = {"v(gp)": square(duties[0]), "v(gn)": square(duties[1], phase=0.5)}
+    code, f = run(capsys, ["pa", str(pa_table(tmp_path, extra=extra)), "--duty", "v(gp),v(gn)"] + SUPPLIES)
+    assert code == 0
+    assert f["duty_pct"] == pytest.approx(54.0, abs=0.3)
+
+
+def test_pa_duty_needs_a_swing(tmp_path, capsys):
+    extra = {"v(gp)": lambda t: np.full_like(t, 0.5), "v(gn)": square(0.5)}
+    code, _ = run(capsys, ["pa", str(pa_table(tmp_path, extra=extra)), "--duty", "v(gp),v(gn)"] + SUPPLIES)
+    assert code == 1
+
+
+def test_pa_cascode_levels_follow_the_gate(tmp_path, capsys):
+    gate = square(0.5, 0.0, 1.0)
+    extra = {"v(gate)": gate, "v(casc)": lambda t: 1.05 + 0.65 * gate(t),
+             "v(tap)": lambda t: np.full_like(t, 1.06)}
+    code, f = run(capsys, ["pa", str(pa_table(tmp_path, extra=extra)), "--levels", "v(casc),v(gate),v(tap)"]
+                  + SUPPLIES)
+    assert code == 0
+    assert f["casc_on_v"] == pytest.approx(1.70, abs=0.002)
+    assert f["casc_off_v"] == pytest.approx(1.05, abs=0.002)
+    assert f["tap_v"] == pytest.approx(1.06, abs=0.002)
+
+
+def test_pa_ripple_is_the_second_harmonic(tmp_path, capsys):
+    w = 2 * math.pi * F0
+    extra = {"v(centre)": lambda t: 1.0 + 0.03 * np.cos(w * t) + 0.02 * np.sin(2 * w * t)}
+    code, f = run(capsys, ["pa", str(pa_table(tmp_path, extra=extra)), "--ripple", "v(centre)"] + SUPPLIES)
+    assert code == 0
+    assert f["ripple_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_pa_extra_figures_need_their_columns(tmp_path, capsys):
+    table = str(pa_table(tmp_path))
+    assert measure.main(["pa", table, "--ripple", "v(nowhere)"] + SUPPLIES) == 1
+    assert measure.main(["pa", table, "--duty", "v(rf_out)"] + SUPPLIES) == 1
+    assert measure.main(["pa", table, "--levels", "v(rf_out),v(vdd)"] + SUPPLIES) == 1
 
 
 def test_pa_supply_sign_is_checked(tmp_path, capsys):
