@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/korbal.toml
 
-.PHONY: all test pytest signoff sim sizing results plots clean
+.PHONY: all test pytest signoff sim sizing results plots clean stage
 
 all: test
 
@@ -33,3 +33,7 @@ plots:
 
 clean:
 	rm -rf build .pytest_cache
+
+# output stage alone against the output cmim, outside CI
+stage:
+	signoff sim design/stage.toml stage --corner ss_hot,ss_cold,tt,ff_hot --at wout=33u,36u,39u --out build/stage

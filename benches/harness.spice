@@ -10,14 +10,21 @@
 .param bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
-* a deck may move the code once, to code_next at tcode
+* a deck may move the code twice, to code_next at tcode and to code_last at tlast
 .param code_next={code}
 .param tcode=1
+.param code_last={code_next}
+.param tlast=2
 .param next0={floor(code_next/1)-2*floor(code_next/2)}
 .param next1={floor(code_next/2)-2*floor(code_next/4)}
 .param next2={floor(code_next/4)-2*floor(code_next/8)}
 .param next3={floor(code_next/8)-2*floor(code_next/16)}
 .param next4={floor(code_next/16)-2*floor(code_next/32)}
+.param last0={floor(code_last/1)-2*floor(code_last/2)}
+.param last1={floor(code_last/2)-2*floor(code_last/4)}
+.param last2={floor(code_last/4)-2*floor(code_last/8)}
+.param last3={floor(code_last/8)-2*floor(code_last/16)}
+.param last4={floor(code_last/16)-2*floor(code_last/32)}
 
 * supplies through the bond wires
 * vss is the down-bonded ground and stays ideal.
@@ -38,11 +45,11 @@ rrf_n rf_src_n rf_n 25
 rload rf_out 0 50
 
 * code bits, as a small standard cell would drive them
-vb0 b0_src 0 pwl(0 {vdd*bit0} {tcode} {vdd*bit0} {tcode+100p} {vdd*next0})
-vb1 b1_src 0 pwl(0 {vdd*bit1} {tcode} {vdd*bit1} {tcode+100p} {vdd*next1})
-vb2 b2_src 0 pwl(0 {vdd*bit2} {tcode} {vdd*bit2} {tcode+100p} {vdd*next2})
-vb3 b3_src 0 pwl(0 {vdd*bit3} {tcode} {vdd*bit3} {tcode+100p} {vdd*next3})
-vb4 b4_src 0 pwl(0 {vdd*bit4} {tcode} {vdd*bit4} {tcode+100p} {vdd*next4})
+vb0 b0_src 0 pwl(0 {vdd*bit0} {tcode} {vdd*bit0} {tcode+100p} {vdd*next0} {tlast} {vdd*next0} {tlast+100p} {vdd*last0})
+vb1 b1_src 0 pwl(0 {vdd*bit1} {tcode} {vdd*bit1} {tcode+100p} {vdd*next1} {tlast} {vdd*next1} {tlast+100p} {vdd*last1})
+vb2 b2_src 0 pwl(0 {vdd*bit2} {tcode} {vdd*bit2} {tcode+100p} {vdd*next2} {tlast} {vdd*next2} {tlast+100p} {vdd*last2})
+vb3 b3_src 0 pwl(0 {vdd*bit3} {tcode} {vdd*bit3} {tcode+100p} {vdd*next3} {tlast} {vdd*next3} {tlast+100p} {vdd*last3})
+vb4 b4_src 0 pwl(0 {vdd*bit4} {tcode} {vdd*bit4} {tcode+100p} {vdd*next4} {tlast} {vdd*next4} {tlast+100p} {vdd*last4})
 rb0 b0_src b0 2k
 rb1 b1_src b1 2k
 rb2 b2_src b2 2k

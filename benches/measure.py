@@ -218,41 +218,70 @@ def wake_time(time, value, start, freq, load, final_dbm, window_db):
 
 # raw files and netlists for device peaks
 
-def read_ascii_raw(path):
+def read_raw(path, wanted=None):
+    """Node voltages of an ngspice raw file, ASCII or binary, real data only.
+
+    With wanted, only those nodes are read, so that a binary file of a long
+    run need not fit in memory as a whole.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
+    header = []
+    with path.open("rb") as handle:
+        while True:
+            line = handle.readline()
+            if not line:
+                raise MeasureError(f"{path}: no Values: or Binary: section")
+            text = line.decode("latin-1").rstrip("\n")
+            if text in ("Values:", "Binary:"):
+                body_at = handle.tell()
+                break
+            header.append(text)
     try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        var_at = lines.index("Variables:")
-        val_at = lines.index("Values:")
+        count = int(next(l for l in header if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in header if l.startswith("No. Points:")).split(":")[1])
+        flags = next(l for l in header if l.startswith("Flags:")).split(":")[1].split()
+        var_at = header.index("Variables:")
     except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path}: not an ASCII raw file") from None
+        raise MeasureError(f"{path}: not an ngspice raw file") from None
+    if "complex" in flags:
+        raise MeasureError(f"{path}: complex data")
     names = []
-    for line in lines[var_at + 1:var_at + 1 + count]:
+    for line in header[var_at + 1:var_at + 1 + count]:
         fields = line.split()
         if len(fields) < 3:
             raise MeasureError(f"{path}: bad variable line {line!r}")
-        names.append(fields[1].lower())
-    numbers = []
-    for line in lines[val_at + 1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            numbers.append(float(fields[-1]))
-        except ValueError:
-            raise MeasureError(f"{path}: bad value line {line!r}") from None
-    if points < 1 or len(numbers) != count * points:
-        raise MeasureError(f"{path}: {len(numbers)} values, expected {count} x {points}")
-    data = np.array(numbers).reshape(points, count)
-    voltages = {}
-    for index, name in enumerate(names):
-        match = re.fullmatch(r"v\((.*)\)", name)
-        voltages[match.group(1) if match else name] = data[:, index]
-    return voltages
+        match = re.fullmatch(r"v\((.*)\)", fields[1].lower())
+        names.append(match.group(1) if match else fields[1].lower())
+    if len(names) != count or points < 1:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
+    index = {name: column for column, name in enumerate(names)}
+    keep = list(index) if wanted is None else [name for name in wanted if name in index]
+    if text == "Binary:":
+        expected = body_at + 8 * count * points
+        if path.stat().st_size != expected:
+            raise MeasureError(f"{path}: {path.stat().st_size} bytes, expected {expected}")
+        data = np.memmap(path, dtype="<f8", mode="r", offset=body_at, shape=(points, count))
+        columns = np.asarray(data[:, [index[name] for name in keep]])
+    else:
+        numbers = []
+        with path.open("rb") as handle:
+            handle.seek(body_at)
+            for raw in handle:
+                fields = raw.decode("latin-1").split()
+                if not fields:
+                    continue
+                try:
+                    numbers.append(float(fields[-1]))
+                except ValueError:
+                    raise MeasureError(f"{path}: bad value line {raw!r}") from None
+        if len(numbers) != count * points:
+            raise MeasureError(f"{path}: {len(numbers)} values, expected {count} x {points}")
+        columns = np.array(numbers).reshape(points, count)[:, [index[name] for name in keep]]
+    if not np.all(np.isfinite(columns)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: columns[:, position] for position, name in enumerate(keep)}
 
 
 def logical_lines(text):
@@ -492,7 +521,8 @@ def main(argv=None):
                 texts.append(Path(name).read_text())
             subckts, top = parse_netlist(texts)
             devices = flatten_devices(subckts, top)
-            values, worst = device_peaks(devices, read_ascii_raw(args.raw))
+            wanted = {node for device in devices for node in device[2:]}
+            values, worst = device_peaks(devices, read_raw(args.raw, wanted))
             counts = {kind: sum(1 for d in devices if (d[1] in LV_MODELS) == (kind == "lv"))
                       for kind in ("lv", "hv")}
             print(f"* {counts['lv']} lv devices, worst {worst['lv']}; "

@@ -49,8 +49,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rf_out) v(vdd_pa) i(vpa) v(casc_p) v(xcasc.tap) v(drain_p)
-tran 1p 60n 40n 2p
-wrdata stage.txt v(rf_out) v(vdd_pa) i(vpa) v(casc_p) v(xcasc.tap) v(drain_p)
+save v(rf_out) v(vdd_pa) i(vpa) v(casc_p) v(xcasc.tap) v(drain_p) v(gate_p)
+tran 1p 100n 75n 2p
+wrdata stage.txt v(rf_out) v(vdd_pa) i(vpa) v(casc_p) v(xcasc.tap) v(drain_p) v(gate_p)
 .endc
 .end

@@ -11,11 +11,11 @@ Xfloor_n drain_n vss cap_cmim w=12.9u l=12.9u
 * bit 0
 Xline_p0 bias0 b0 vdd_pa vdd_pa sg13_hv_pmos w=2u l=0.45u ng=1 ; static, hv because it faces the bank lines
 Xline_n0 bias0 b0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrgate_p0 b0 gate_p0 vss rppd w=0.5u l=190u ; 100 kohm, each gate rides its own channel
-Xrgate_n0 b0 gate_n0 vss rppd w=0.5u l=190u
-Xrnode_p0 bias0 node_p0 vss rppd w=0.5u l=190u ; 100 kohm, off nodes held at vdd_pa
-Xrnode_n0 bias0 node_n0 vss rppd w=0.5u l=190u
-Xrmid0 bias0 mid0 vss rppd w=0.5u l=190u
+Xrgate_p0 b0 gate_p0 vss rppd w=0.5u l=39u ; 20 kohm, each gate rides its own channel and the bias settles in about 40 ns
+Xrgate_n0 b0 gate_n0 vss rppd w=0.5u l=39u
+Xrnode_p0 bias0 node_p0 vss rppd w=0.5u l=39u ; 20 kohm, off nodes held at vdd_pa
+Xrnode_n0 bias0 node_n0 vss rppd w=0.5u l=39u
+Xrmid0 bias0 mid0 vss rppd w=0.5u l=39u
 Xcap_p0 drain_p node_p0 cap_cmim w=6.73u l=6.73u ; 68 fF x 2^i, bottom plate on the switch node
 Xcap_n0 drain_n node_n0 cap_cmim w=6.73u l=6.73u
 Xcap_mid0 mid0 vss cap_cmim w=9.52u l=9.52u ; twice the unit, holds the common mode
@@ -25,11 +25,11 @@ Xsw_n0 node_n0 gate_n0 mid0 vss sg13_hv_nmos w=36u l=0.45u ng=4
 * bit 1
 Xline_p1 bias1 b1 vdd_pa vdd_pa sg13_hv_pmos w=2u l=0.45u ng=1
 Xline_n1 bias1 b1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrgate_p1 b1 gate_p1 vss rppd w=0.5u l=190u
-Xrgate_n1 b1 gate_n1 vss rppd w=0.5u l=190u
-Xrnode_p1 bias1 node_p1 vss rppd w=0.5u l=190u
-Xrnode_n1 bias1 node_n1 vss rppd w=0.5u l=190u
-Xrmid1 bias1 mid1 vss rppd w=0.5u l=190u
+Xrgate_p1 b1 gate_p1 vss rppd w=0.5u l=39u
+Xrgate_n1 b1 gate_n1 vss rppd w=0.5u l=39u
+Xrnode_p1 bias1 node_p1 vss rppd w=0.5u l=39u
+Xrnode_n1 bias1 node_n1 vss rppd w=0.5u l=39u
+Xrmid1 bias1 mid1 vss rppd w=0.5u l=39u
 Xcap_p1 drain_p node_p1 cap_cmim w=9.52u l=9.52u
 Xcap_n1 drain_n node_n1 cap_cmim w=9.52u l=9.52u
 Xcap_mid1 mid1 vss cap_cmim w=13.46u l=13.46u
@@ -39,11 +39,11 @@ Xsw_n1 node_n1 gate_n1 mid1 vss sg13_hv_nmos w=72u l=0.45u ng=8
 * bit 2
 Xline_p2 bias2 b2 vdd_pa vdd_pa sg13_hv_pmos w=2u l=0.45u ng=1
 Xline_n2 bias2 b2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrgate_p2 b2 gate_p2 vss rppd w=0.5u l=190u
-Xrgate_n2 b2 gate_n2 vss rppd w=0.5u l=190u
-Xrnode_p2 bias2 node_p2 vss rppd w=0.5u l=190u
-Xrnode_n2 bias2 node_n2 vss rppd w=0.5u l=190u
-Xrmid2 bias2 mid2 vss rppd w=0.5u l=190u
+Xrgate_p2 b2 gate_p2 vss rppd w=0.5u l=39u
+Xrgate_n2 b2 gate_n2 vss rppd w=0.5u l=39u
+Xrnode_p2 bias2 node_p2 vss rppd w=0.5u l=39u
+Xrnode_n2 bias2 node_n2 vss rppd w=0.5u l=39u
+Xrmid2 bias2 mid2 vss rppd w=0.5u l=39u
 Xcap_p2 drain_p node_p2 cap_cmim w=13.46u l=13.46u
 Xcap_n2 drain_n node_n2 cap_cmim w=13.46u l=13.46u
 Xcap_mid2 mid2 vss cap_cmim w=19.04u l=19.04u
@@ -53,11 +53,11 @@ Xsw_n2 node_n2 gate_n2 mid2 vss sg13_hv_nmos w=144u l=0.45u ng=16
 * bit 3
 Xline_p3 bias3 b3 vdd_pa vdd_pa sg13_hv_pmos w=2u l=0.45u ng=1
 Xline_n3 bias3 b3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrgate_p3 b3 gate_p3 vss rppd w=0.5u l=190u
-Xrgate_n3 b3 gate_n3 vss rppd w=0.5u l=190u
-Xrnode_p3 bias3 node_p3 vss rppd w=0.5u l=190u
-Xrnode_n3 bias3 node_n3 vss rppd w=0.5u l=190u
-Xrmid3 bias3 mid3 vss rppd w=0.5u l=190u
+Xrgate_p3 b3 gate_p3 vss rppd w=0.5u l=39u
+Xrgate_n3 b3 gate_n3 vss rppd w=0.5u l=39u
+Xrnode_p3 bias3 node_p3 vss rppd w=0.5u l=39u
+Xrnode_n3 bias3 node_n3 vss rppd w=0.5u l=39u
+Xrmid3 bias3 mid3 vss rppd w=0.5u l=39u
 Xcap_p3 drain_p node_p3 cap_cmim w=19.04u l=19.04u
 Xcap_n3 drain_n node_n3 cap_cmim w=19.04u l=19.04u
 Xcap_mid3 mid3 vss cap_cmim w=26.92u l=26.92u
@@ -67,11 +67,11 @@ Xsw_n3 node_n3 gate_n3 mid3 vss sg13_hv_nmos w=288u l=0.45u ng=32
 * bit 4
 Xline_p4 bias4 b4 vdd_pa vdd_pa sg13_hv_pmos w=2u l=0.45u ng=1
 Xline_n4 bias4 b4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrgate_p4 b4 gate_p4 vss rppd w=0.5u l=190u
-Xrgate_n4 b4 gate_n4 vss rppd w=0.5u l=190u
-Xrnode_p4 bias4 node_p4 vss rppd w=0.5u l=190u
-Xrnode_n4 bias4 node_n4 vss rppd w=0.5u l=190u
-Xrmid4 bias4 mid4 vss rppd w=0.5u l=190u
+Xrgate_p4 b4 gate_p4 vss rppd w=0.5u l=39u
+Xrgate_n4 b4 gate_n4 vss rppd w=0.5u l=39u
+Xrnode_p4 bias4 node_p4 vss rppd w=0.5u l=39u
+Xrnode_n4 bias4 node_n4 vss rppd w=0.5u l=39u
+Xrmid4 bias4 mid4 vss rppd w=0.5u l=39u
 Xcap_p4 drain_p node_p4 cap_cmim w=26.92u l=26.92u
 Xcap_n4 drain_n node_n4 cap_cmim w=26.92u l=26.92u
 Xcap_mid4 mid4 vss cap_cmim w=38.07u l=38.07u

@@ -14,27 +14,35 @@ Xenb_c enb vss cap_cmim w=16u l=16u ; 0.38 pF, with the gates it loads about 12 
 * divider, ratio 0.98
 * The enable switch sits at the top so that the tap falls to vss in power-down.
 Xdiv_en div_high enb vdd vdd sg13_hv_pmos w=200u l=0.45u ng=40 ; about 0.1 kohm at ss_cold
-Xdiv_top div_high tap vss rppd w=4u l=2u ; 150 ohm
+Xdiv_top div_high tap vss rppd w=12u l=2u ; 50 ohm, the restores draw their charge from the tap
 Xdiv_bot tap vss vss rppd w=1u l=59u ; about 15 kohm, under 100 uA at ff_hot
 Xtap_dec tap vss cap_cmim w=60u l=60u ; 5.4 pF, the two halves' restore currents cancel here
 
 * power-down pull-downs
-Xdown_p casc_p enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; ramps 28 pF down over about 40 ns
+Xdown_p casc_p enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; ramps about 45 pF down over some tens of ns
 Xdown_n casc_n enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * boost, half p
-* 4 x 4.7 pF against about 9.5 pF of cascode gate lifts the on-phase gate by about 0.6 V
-* at ss_hot; more only loads the driver.
+* 8 x 4.7 pF against about 9.5 pF of cascode gate lifts the on-phase gate by about 0.7 V
+* at ss_hot. Half of it gave 0.4 dB less output power there.
 Xboost_p0 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p1 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p2 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p3 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p4 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p5 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p6 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p7 casc_p gate_p cap_cmim w=56u l=56u
 
 * boost, half n
 Xboost_n0 casc_n gate_n cap_cmim w=56u l=56u
 Xboost_n1 casc_n gate_n cap_cmim w=56u l=56u
 Xboost_n2 casc_n gate_n cap_cmim w=56u l=56u
 Xboost_n3 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n4 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n5 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n6 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n7 casc_n gate_n cap_cmim w=56u l=56u
 
 * restore
 * Each gate is returned to the tap by an hv nmos whose gate is its own half's drain.
@@ -45,9 +53,9 @@ Xrestore_p tap drain_p casc_p vss sg13_hv_nmos w=200u l=0.45u ng=40 ; 0.45 pF on
 Xrestore_n tap drain_n casc_n vss sg13_hv_nmos w=200u l=0.45u ng=40
 
 * dc level without RF
-* 10 kohm holds the gates at the tap when the drains are still; the restore takes over
-* within about 25 ns of the first cycles.
-Xdc_p tap casc_p vss rppd w=0.5u l=19.7u
-Xdc_n tap casc_n vss rppd w=0.5u l=19.7u
+* 100 kohm holds the gates at the tap when the drains are still. Against the restore it
+* centres the boost a little; 10 kohm cost 0.1 dB and took over 100 ns to settle.
+Xdc_p tap casc_p vss rppd w=0.5u l=197u
+Xdc_n tap casc_n vss rppd w=0.5u l=197u
 
 .ends casc_bias

@@ -273,6 +273,19 @@ def write_raw(path, nodes):
     return path
 
 
+def write_binary_raw(path, nodes):
+    names = ["time"] + list(nodes)
+    points = len(nodes[names[1]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{'time' if n == 'time' else f'v({n})'}\tvoltage" for i, n in enumerate(names)]
+    lines.append("Binary:")
+    columns = [np.arange(points) * 1e-12] + [np.asarray(nodes[n], dtype=float) for n in names[1:]]
+    body = np.column_stack(columns).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\n").encode() + body)
+    return path
+
+
 def peak_nodes(first_worse):
     big, small = [0.0, 3.1, 0.2], [0.0, 2.5, 0.1]
     return {
@@ -294,6 +307,25 @@ def test_peaks_worst_in_either_order(tmp_path, capsys, first_worse):
     assert f["hv_peak_v"] == pytest.approx(2.5, abs=1e-3)
     # lv: gate 1.0 V over a drain at 0.0 V, against Vds 0.6 V
     assert f["lv_peak_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_peaks_from_a_binary_raw(tmp_path, capsys, first_worse):
+    net = tmp_path / "run.sp"
+    net.write_text(NETLIST)
+    raw = write_binary_raw(tmp_path / "run.raw", peak_nodes(first_worse))
+    code, f = run(capsys, ["peaks", str(raw), str(net)])
+    assert code == 0
+    assert f["hv_peak_v"] == pytest.approx(2.5, abs=1e-9)
+    assert f["lv_peak_v"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_peaks_truncated_binary_raw_fails(tmp_path, capsys):
+    net = tmp_path / "run.sp"
+    net.write_text(NETLIST)
+    raw = write_binary_raw(tmp_path / "run.raw", peak_nodes(True))
+    raw.write_bytes(raw.read_bytes()[:-8])
+    assert measure.main(["peaks", str(raw), str(net)]) == 1
 
 
 def test_peaks_gate_to_drain_counts(tmp_path, capsys):
