@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/korbal.toml
 
-.PHONY: all test pytest signoff sim sizing results plots clean stage
+.PHONY: all test pytest signoff sim sizing results plots clean stage crossings
 
 all: test
 
@@ -37,3 +37,18 @@ clean:
 # output stage alone against the output cmim, outside CI
 stage:
 	signoff sim design/stage.toml stage --corner ss_hot,ss_cold,tt,ff_hot --at wout=33u,36u,39u --out build/stage
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS = ss_cold_max,ff_hot_min,ff_hot_cross,ff_hot_wcs,ss_hot_bcs,ss_cold_bcs
+crossings:
+	signoff sim design/crossings.toml stack inbias strongarm sleep stress pa --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# drawn core: switch_pair, cap_bank and drv_final into build/layout, and its picture
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout layout-plot
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/layout -r layout/core.py
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/layout -rd out=doc/layout.png -r layout/plot.py

@@ -40,7 +40,7 @@ cdrain_p drain_p 0 150f
 cdrain_n drain_n 0 150f
 ccasc_p casc_p 0 100f
 ccasc_n casc_n 0 100f
-rtap vdd_pa centre 0.05
+rtap vdd_pa centre 0.02
 cout_wire rf_out 0 125f
 rload rf_out 0 50
 
