@@ -12,8 +12,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# every configuration in signoff/, the drawn blocks first
+CONFIGS = signoff/switch_pair.toml signoff/cap_bank.toml signoff/drv_final.toml $(CONFIG)
+signoff: extracted
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # pa at the typical corner, printing its figures
@@ -45,10 +47,19 @@ crossings:
 
 # drawn core: switch_pair, cap_bank and drv_final into build/layout, and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extracted
+DRAWN = switch_pair cap_bank drv_final
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/layout -r layout/core.py
+
+# Magic's netlists with the fingers folded back into the schematic's units
+extracted: layout
+	@for cell in $(DRAWN); do \
+	  signoff extract -D folded= signoff/$$cell.toml $$cell --to build/extracted --out build/extract/$$cell || exit 1; \
+	  $(PYTHON) tools/fold_extracted.py $$cell spice/$$cell.spice build/extracted/$$cell.spice \
+	    build/folded/$$cell.spice || exit 1; \
+	done
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/layout -rd out=doc/layout.png -r layout/plot.py

@@ -2,23 +2,23 @@
 .include spice/korbal_pa.spice
 .include benches/harness.spice
 
-* from power-down at code 0 with RF running: wake at 5 ns, code 31 at 120 ns, code 0 at
-* 200 ns, power-down at 260 ns
+* from power-down at code 0 with RF running: wake at 5 ns, code 31 at 90 ns, code 0 at
+* 140 ns, power-down at 180 ns
 .param code=0
 .param code_next=31
-.param tcode=120n
+.param tcode=90n
 .param code_last=0
-.param tlast=200n
-ven en_src 0 pwl(0 0 5n 0 5.1n {vdd} 260n {vdd} 260.1n 0)
+.param tlast=140n
+ven en_src 0 pwl(0 0 5n 0 5.1n {vdd} 180n {vdd} 180.1n 0)
 vsample sample_src 0 0
 vswap swap_src 0 0
 vclk clk_src 0 0
 
 * every node, at 4 ps, written in binary for benches/measure.py peaks
-* About 1600 vectors over 330 ns come to about 1 GB; an ASCII file would be several.
+* About 1600 vectors over 250 ns come to about 0.8 GB; an ASCII file would be several.
 .options interp
 .save all
-.tran 4p 330n 0 4p
+.tran 4p 250n 0 4p
 
 .control
 run

@@ -41,8 +41,10 @@ vrf_n rf_src_n 0 pulse(0.25 -0.25 {rf_delay} {edge} {edge} {period/2-edge} {peri
 rrf_p rf_src_p rf_p 25
 rrf_n rf_src_n rf_n 25
 
-* load
+* loads
 rload rf_out 0 50
+* the logic's input and its wire on verdict
+cverdict verdict 0 15f
 
 * code bits, as a small standard cell would drive them
 vb0 b0_src 0 pwl(0 {vdd*bit0} {tcode} {vdd*bit0} {tcode+100p} {vdd*next0} {tlast} {vdd*next0} {tlast+100p} {vdd*last0})

@@ -41,8 +41,6 @@ Xcasc_p14 drain_p casc_p mid_p vss sg13_hv_nmos w=250u l=0.45u ng=50
 Xcasc_p15 drain_p casc_p mid_p vss sg13_hv_nmos w=250u l=0.45u ng=50
 
 * half n
-* Each device is built from 250 um units, repeated rather than multiplied. The kit's
-* MOS subcircuit puts a fixed gate resistance in every instance, and a drawn unit of the
 Xsw_n0 mid_n gate_n vss vss sg13_lv_nmos w=250u l=0.13u ng=50 ; 18 x 250 um = 4.5 mm, 0.25 ohm at ss_hot; more width adds gate load and no power
 Xsw_n1 mid_n gate_n vss vss sg13_lv_nmos w=250u l=0.13u ng=50
 Xsw_n2 mid_n gate_n vss vss sg13_lv_nmos w=250u l=0.13u ng=50
