@@ -27,7 +27,7 @@ rforce force casc_p 1e12
 
 xswitch sw_p sw_n gate_p gate_n casc_p casc_n 0 switch_pair
 xcasc casc_p casc_n gate_p gate_n drain_p drain_n en vdd 0 casc_bias
-xbank drain_p drain_n b0 b1 b2 b3 b4 vdd vdd_pa 0 cap_bank
+xbank drain_p drain_n b0 b1 b2 b3 b4 vdd_pa 0 cap_bank
 
 * drain wiring, as in korbal_pa
 rdrain_p sw_p drain_p 0.1

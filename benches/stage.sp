@@ -29,7 +29,7 @@ rgate_n drive_n gate_n {drive_ohm}
 
 xswitch sw_p sw_n gate_p gate_n casc_p casc_n 0 switch_pair
 xcasc casc_p casc_n gate_p gate_n drain_p drain_n en vdd 0 casc_bias
-xbank drain_p drain_n 0 0 0 0 b4 vdd vdd_pa 0 cap_bank
+xbank drain_p drain_n 0 0 0 0 b4 vdd_pa 0 cap_bank
 xdecap centre vdd 0 decap
 xbalun drain_p drain_n centre rf_out 0 balun wout={wout}
 

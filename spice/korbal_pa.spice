@@ -44,7 +44,7 @@ cdrain_p drain_p vss_pa 150f
 cdrain_n drain_n vss_pa 150f
 
 * tank
-xbank drain_p drain_n b0 b1 b2 b3 b4 vdd vdd_pa vss_pa cap_bank
+xbank drain_p drain_n b0 b1 b2 b3 b4 vdd_pa vss_pa cap_bank
 rtap vdd_pa centre 0.02
 xdecap centre vdd vss_pa decap
 xbalun drain_p drain_n centre rf_out vss_pa balun
