@@ -12,7 +12,7 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 
-xdut drain_p drain_n b0 b1 b2 b3 b4 vdd vdd_pa 0 cap_bank
+xdut drain_p drain_n b0 b1 b2 b3 b4 vdd_pa 0 cap_bank
 
 .control
 set num_threads=1

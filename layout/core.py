@@ -110,9 +110,9 @@ assert thin_stack_ma(BUS_WIDTH) >= PEAK_MA
 assert GATE_BUS * LIMIT_MA_PER_UM[6] >= PEAK_MA
 
 
-def wire_fingers(unit, device, drain_top, left=0.0, right=0.0, gap=GAP, levels=(2, 3)):
+def wire_fingers(unit, device, drain_top, left=0.0, right=0.0):
     """Ties the fingers of a MOS PCell into a source stripe (top, reaching left by left)
-    and a drain stripe (bottom, reaching right by right) on Metal2, and Metal3 if asked."""
+    and a drain stripe (bottom, reaching right by right) on Metal2 and Metal3."""
     layout = unit.layout
     activ = device.dbbox_per_layer(layout.layer(*ACTIV))
     width, height = activ.width(), activ.height()
@@ -121,24 +121,23 @@ def wire_fingers(unit, device, drain_top, left=0.0, right=0.0, gap=GAP, levels=(
     # sidewall capacitance of the long fingers down.
     for index, strip in enumerate(strips(layout, device)):
         centre = strip.center().x
-        low, high = (drain_top + gap, height) if index % 2 == 0 else (0.0, drain_top)
+        low, high = (drain_top + GAP, height) if index % 2 == 0 else (0.0, drain_top)
         unit.rect(METALS[0], centre - 0.115, low, centre + 0.115, high)
         unit.cuts(VIAS[0], pya.DBox(centre - 0.095, low + 0.05, centre + 0.095, high - 0.05), 0.19, 0.22, 0.0)
-    source = pya.DBox(-left, drain_top + gap, width, height)
+    source = pya.DBox(-left, drain_top + GAP, width, height)
     drain = pya.DBox(0.0, 0.0, width + right, drain_top)
 
     # Cuts stay off the ends that reach into a bus, where the bus has its own.
     for stripe in (source, drain):
-        for level in levels:
+        for level in (2, 3):
             unit.rect(METALS[level - 1], stripe.left, stripe.bottom, stripe.right, stripe.top)
-        if len(levels) > 1:
-            unit.cuts(VIAS[1], pya.DBox(0.0, stripe.bottom, width, stripe.top), 0.19, 0.29, 0.06)
+        unit.cuts(VIAS[1], pya.DBox(0.0, stripe.bottom, width, stripe.top), 0.19, 0.29, 0.06)
     return source, drain
 
 
-def gate_bar(unit, device, extend=0.0):
-    """Poly bar over the finger ends beside the source stripe, with a Metal1 bar on it
-    that reaches left by extend; returns the Metal1 bar."""
+def gate_bar(unit, device):
+    """Poly bar over the finger ends beside the source stripe, with a Metal1 bar on it;
+    returns the Metal1 bar."""
     gates = pya.Region(device.begin_shapes_rec(unit.layout.layer(*POLY)))
     fingers = sorted((polygon.bbox().to_dtype(DBU) for polygon in gates.each()), key=lambda box: box.left)
     top = fingers[0].top
@@ -146,7 +145,7 @@ def gate_bar(unit, device, extend=0.0):
     for finger in fingers:
         x = snap(finger.center().x - CONTACT[0] / 2)
         unit.rect(CONT, x, top + 0.22, x + CONTACT[0], top + 0.22 + CONTACT[0])
-    bar = pya.DBox(fingers[0].left - 0.1 - extend, top + 0.12, fingers[-1].right + 0.1, top + 0.52)
+    bar = pya.DBox(fingers[0].left - 0.1, top + 0.12, fingers[-1].right + 0.1, top + 0.52)
     unit.rect(METALS[0], bar.left, bar.bottom, bar.right, bar.top)
     return bar
 
@@ -182,57 +181,159 @@ def mos_unit(layout, name, device, thick, well=False):
     return unit, width
 
 
-def switch_pair(layout):
-    lv = pcell(layout, "nmos", w="250u", l="0.13u", ng=50)
-    hv = pcell(layout, "nmosHV", w="250u", l="0.45u", ng=50)
-    lv_unit, lv_width = mos_unit(layout, "switch_lv_unit", lv, False)
-    hv_unit, hv_width = mos_unit(layout, "switch_hv_unit", hv, True)
+# The drain fingers of each pair of cascode units run out into one collector between
+# the two (Metal2 and Metal3), where the drain faces nothing but its own fingers. The
+# mid stripe lies past the gate bar on the far side of the fingers. The gate bus runs
+# on the lv side of the cascode column and the drain bus (TopMetal2 alone) along its
+# outer edge, where the Metal4 and Metal5 of the gate bar stop short of it.
+HV_UNITS, LV_UNITS = 16, 18
+COLLECTOR, COLLECTOR_GAP = 3.4, 0.3
+MID_STRIPE = 1.6
+DRAIN_BUS = 6.5
+DRAIN_OVER = 5.0
+HV_TIE_GAP = 0.4
+assert COLLECTOR * (LIMIT_MA_PER_UM[2] + LIMIT_MA_PER_UM[3]) >= 2 * PEAK_MA / HV_UNITS
+assert MID_STRIPE * (LIMIT_MA_PER_UM[2] + LIMIT_MA_PER_UM[3]) >= PEAK_MA / HV_UNITS
+assert DRAIN_BUS * LIMIT_MA_PER_UM[7] >= PEAK_MA
 
-    # Both columns have the same height: 18 lv rows at 7.4 um and 16 hv rows at 8.325 um.
-    lv_rows, lv_pitch, hv_rows, hv_pitch = 18, 7.4, 16, 8.325
-    bottom, top = -2.6, lv_rows * lv_pitch
+
+def split_fingers(unit, device, below, above, gap=COLLECTOR_GAP):
+    """Runs the drain fingers of a MOS PCell down past its Activ into a collector (below
+    um tall) and the source fingers up across the gate bar into a stripe (above um
+    tall). Returns the collector, the Metal2 gate bar and the stripe."""
+    layout = unit.layout
+    activ = device.dbbox_per_layer(layout.layer(*ACTIV))
+    width, height = activ.width(), activ.height()
+    gates = pya.Region(device.begin_shapes_rec(layout.layer(*POLY)))
+    fingers = sorted((polygon.bbox().to_dtype(DBU) for polygon in gates.each()), key=lambda box: box.left)
+    poly_top = fingers[0].top
+    bar = pya.DBox(0.0, poly_top + 0.08, width, poly_top + 0.52)
+    collector = pya.DBox(0.0, -gap - below, width, -gap)
+    stripe = pya.DBox(0.0, bar.top + 0.22, width, bar.top + 0.22 + above)
+
+    # The gate is contacted on the bar over each drain finger's end, so its Metal1
+    # islands sit between the source fingers that cross the bar.
+    centres = [strip.center().x for strip in strips(layout, device)]
+    drains = centres[1::2]
+    unit.rect(POLY, fingers[0].left - 0.1, poly_top, max(fingers[-1].right + 0.1, drains[-1] + 0.15), bar.top + 0.08)
+    for index, centre in enumerate(centres):
+        if index % 2:
+            unit.rect(METALS[0], centre - 0.115, collector.bottom, centre + 0.115, 0.0)
+            unit.cuts(VIAS[0], pya.DBox(centre - 0.095, collector.bottom + 0.05, centre + 0.095, collector.top - 0.05),
+                      0.19, 0.22, 0.0)
+            unit.rect(CONT, centre - CONTACT[0] / 2, bar.bottom + 0.14, centre + CONTACT[0] / 2, bar.bottom + 0.30)
+            unit.rect(METALS[0], centre - 0.115, bar.bottom, centre + 0.115, bar.top)
+            unit.cuts(VIAS[0], pya.DBox(centre - 0.095, bar.bottom, centre + 0.095, bar.top), 0.19, 0.22, 0.0, rows=1)
+        else:
+            unit.rect(METALS[0], centre - 0.115, height, centre + 0.115, stripe.top)
+            unit.cuts(VIAS[0], pya.DBox(centre - 0.095, stripe.bottom + 0.05, centre + 0.095, stripe.top - 0.05),
+                      0.19, 0.22, 0.0)
+    gate = pya.DBox(drains[0] - 0.2, bar.bottom, drains[-1] + 0.2, bar.top)
+    unit.rect(METALS[1], gate.left, gate.bottom, gate.right, gate.top)
+    return collector, gate, stripe
+
+
+def cascode_unit(layout, device):
+    """A cascode unit on half of a collector, with the mid stripe reaching left under
+    the gate bus into the mid bus, the gate bar up to Metal5 and out left to TopVia1
+    under the gate bus, and a substrate tie on top. Returns the unit, its width, its
+    half of the collector and the top of its tie."""
+    unit = Sheet(layout, "switch_hv_unit")
+    unit.place(device)
+    collector, gate, source = split_fingers(unit, device, COLLECTOR / 2, MID_STRIPE)
+    width = collector.width()
+    for level in (2, 3):
+        unit.rect(METALS[level - 1], -2 * BUS_GAP - GATE_BUS - 0.5, source.bottom, width, source.top)
+    unit.cuts(VIAS[1], source, 0.19, 0.29, 0.06)
+
+    unit.rect(METALS[2], gate.left, gate.bottom, gate.right, gate.top)
+    bus = pya.DBox(-BUS_GAP - GATE_BUS, gate.bottom, -BUS_GAP, gate.bottom + 1.2)
+    pad = pya.DBox(bus.left + 0.3, bus.bottom, width - DRAIN_OVER - 0.5, bus.top)
+
+    # Under the drain bus the gate bar's Metal2 and Metal3 alone carry the current of
+    # the fingers beyond the pad.
+    beyond = (gate.right - pad.right) / (gate.right - gate.left) * PEAK_MA / HV_UNITS
+    assert beyond <= 2 * gate.height() * LIMIT_MA_PER_UM[2]
+    unit.cuts(VIAS[1], gate, 0.19, 0.22, 0.06, rows=1)
+    unit.cuts(VIAS[2], pya.DBox(gate.left, gate.bottom, pad.right, gate.top), 0.19, 0.22, 0.06, rows=1)
+    unit.stack(4, 5, pad)
+    unit.cuts(VIAS[4], pya.DBox(bus.left + 0.32, bus.bottom, bus.right - 0.32, bus.top), 0.42, 0.42, 0.1, rows=1)
+
+    tie_bottom = source.top + HV_TIE_GAP
+    unit.place(pcell(layout, "ptap1", w=f"{width:.3f}u", l="0.8u"), 0.0, tie_bottom)
+    return unit, width, collector, tie_bottom + 0.8
+
+
+def switch_pair(layout):
+    lv = pcell(layout, "nmos", w="250u", l="0.13u", ng=25)
+    hv = pcell(layout, "nmosHV", w="250u", l="0.45u", ng=25)
+    lv_unit, lv_width = mos_unit(layout, "switch_lv_unit", lv, False)
+    hv_unit, hv_width, collector, hv_top = cascode_unit(layout, hv)
+
+    # Both columns have the same height: 8 cascode pairs, each sharing its ties with
+    # the next, and 18 lv rows.
+    pairs = HV_UNITS // 2
+    pair_pitch = 2 * (hv_top - collector.bottom) - 0.8
+    lv_pitch = snap(pair_pitch * pairs / LV_UNITS + 0.005, 0.01)
+    bottom, top = -2.6, LV_UNITS * lv_pitch
     vss_half = BUS_WIDTH / 2
-    drain_width = BUS_WIDTH
     mid_width = 6.0
 
     half = Sheet(layout, "switch_half")
     lv_x = vss_half + BUS_GAP
     mid_x = lv_x + lv_width + BUS_GAP
-    hv_x = mid_x + mid_width + BUS_GAP
-    drain_x = hv_x + hv_width + BUS_GAP
-    for row in range(lv_rows):
+    casc_x = mid_x + mid_width + BUS_GAP
+    hv_x = casc_x + GATE_BUS + BUS_GAP
+    drain_x = hv_x + hv_width - DRAIN_OVER
+    for row in range(LV_UNITS):
         half.place(lv_unit.cell, lv_x, row * lv_pitch)
         tie = pya.DBox(0.3, row * lv_pitch - 1.19, lv_x + 0.4, row * lv_pitch - 0.61)
         half.rect(METALS[0], tie.left, tie.bottom, tie.right, tie.top)
         half.stack(1, 2, pya.DBox(tie.left, tie.bottom, vss_half - 0.3, tie.top))
-    for row in range(hv_rows):
-        half.place(hv_unit.cell, hv_x, row * hv_pitch + 0.3)
+
+    # cascode pairs: the lower unit mirrored onto the upper one's collector
+    cascodes = Sheet(layout, "switch_hv_pair")
+    centre = collector.bottom
+    cascodes.place(hv_unit.cell, 0.0, 0.0)
+    cascodes.place(hv_unit.cell, 0.0, 2 * centre, mirror=True)
+    shared = pya.DBox(0.0, 2 * centre - collector.top, drain_x - hv_x + DRAIN_BUS - 0.3, collector.top)
+    for level in (2, 3):
+        cascodes.rect(METALS[level - 1], shared.left, shared.bottom, shared.right, shared.top)
+    cascodes.cuts(VIAS[1], pya.DBox(0.0, shared.bottom, hv_width, shared.top), 0.19, 0.29, 0.06)
+    cascodes.stack(3, 7, pya.DBox(drain_x - hv_x + 0.3, shared.bottom, drain_x - hv_x + DRAIN_BUS - 0.3, shared.top))
+    pair_bottom = 2 * centre - hv_top
+    cascodes.rect(THICK_OX, -0.6, pair_bottom - 0.6, hv_width + 0.6, hv_top + 0.6)
+    for index in range(pairs):
+        half.place(cascodes.cell, hv_x, -1.3 - pair_bottom + index * pair_pitch)
 
     # buses
     half.stack(2, 6, pya.DBox(0.0, bottom, vss_half, top), trim=0.15)
     half.stack(2, 5, pya.DBox(mid_x, bottom, mid_x + mid_width, top))
-    half.stack(2, 6, pya.DBox(drain_x, bottom, drain_x + drain_width, top))
-    for x, width in ((lv_x, lv_width), (hv_x, hv_width)):
-        half.rect(METALS[5], x + (width - GATE_BUS) / 2, bottom, x + (width + GATE_BUS) / 2, top)
+    half.rect(METALS[6], drain_x, bottom, drain_x + DRAIN_BUS, top)
+    half.rect(METALS[5], lv_x + (lv_width - GATE_BUS) / 2, bottom, lv_x + (lv_width + GATE_BUS) / 2, top)
+    half.rect(METALS[5], casc_x, bottom, casc_x + GATE_BUS, top)
 
     pair = Sheet(layout, "switch_pair")
     pair.place(half.cell, 0.0, 0.0)
     pair.place(half.cell, 0.0, 0.0, mirror=True, rotation=180)
     middle = (bottom + top) / 2
     for side, suffix in ((1, "n"), (-1, "p")):
-        pair.label(6, f"drain_{suffix}", side * (drain_x + drain_width / 2), middle)
+        pair.label(7, f"drain_{suffix}", side * (drain_x + DRAIN_BUS / 2), middle)
         pair.label(6, f"gate_{suffix}", side * (lv_x + lv_width / 2), middle)
-        pair.label(6, f"casc_{suffix}", side * (hv_x + hv_width / 2), middle)
+        pair.label(6, f"casc_{suffix}", side * (casc_x + GATE_BUS / 2), middle)
     pair.label(6, "vss", 0.0, middle)
     return pair.cell
 
 
 # cap bank
 
-# schematic sizes: unit and middle cmim sides, switch width and fingers per bit
-UNIT_SIDE = [6.73, 9.52, 13.46, 19.04, 26.92]
-MID_SIDE = [9.52, 13.46, 19.04, 26.92, 38.07]
-FLOOR_SIDE = 12.9
+# schematic sizes: unit and middle cmim sides, and the switch finger, per bit
+UNIT_SIDE = [7.30, 10.32, 14.60, 20.65, 29.20]
+MID_SIDE = [10.32, 14.60, 20.65, 29.20, 41.30]
+SWITCH_FINGER = 10.5
+BANK_STRIPE = 1.7
+# the gate bar reaches this far left of the Activ, to the gate resistor
+GATE_REACH = 1.16
 BIT_ORDER = [0, 2, 4, 3, 1]
 # bias resistors beside each column: p half and n half, left to right
 P_RESISTORS = ["gate_p", "node_p", "mid"]
@@ -240,24 +341,35 @@ N_RESISTORS = ["gate_n", "node_n"]
 TRACK = 0.8
 RESISTOR_L = 39.0
 RESISTOR_PITCH = 1.5
-# All five bits together carry about 130 mA peak at a 4.1 V drain peak.
-BANK_BUS = 10.0
+# All five bits together carry about 130 mA peak at a 4.1 V drain peak, each its
+# binary share. The drain bus (TopMetal2) and the straps from the top plates
+# (TopMetal1) are no wider than their current needs, to keep the drains' load on the
+# substrate down.
+BANK_PEAK_MA = 130.0
+BANK_BUS = 8.5
+assert BANK_BUS * LIMIT_MA_PER_UM[7] >= BANK_PEAK_MA
+
+
+def strap_width(bit):
+    return max(2.0, snap(BANK_PEAK_MA * 2 ** bit / 31 / LIMIT_MA_PER_UM[6] + 0.1, 0.1))
 
 
 def bank_switch(layout, bit):
-    device = pcell(layout, "nmosHV", w=f"{36 * 2 ** bit}u", l="0.45u", ng=4 * 2 ** bit)
+    """A bank switch with the node stripe below its fingers (up to Metal5), the mid
+    stripe above its gate bar (up to TopMetal1) and the gate bar reaching left on Metal3.
+    Returns the cell, its width and the node, gate and mid boxes in its own um."""
+    device = pcell(layout, "nmosHV", w=f"{4 * SWITCH_FINGER * 2 ** bit:.1f}u", l="0.45u", ng=4 * 2 ** bit)
     unit = Sheet(layout, f"bank_switch{bit}")
     unit.place(device)
-    source, drain = wire_fingers(unit, device, 3.7, gap=1.6, levels=(2,))
-
-    # Metal2 alone on the fingers, and the upper metals along the outer edges of the
-    # stripes, so that the switch node and mid see little of each other.
-    unit.stack(2, 5, pya.DBox(drain.left, drain.bottom, drain.right, drain.bottom + 1.7))
-    unit.stack(2, 6, pya.DBox(source.left, source.top - 1.7, source.right, source.top))
-    bar = gate_bar(unit, device, extend=1.4)
-    unit.stack(1, 3, pya.DBox(bar.left, bar.bottom, bar.left + 0.5, bar.top))
-    unit.rect(THICK_OX, bar.left - 0.6, -0.6, drain.right + 0.6, bar.top + 0.8)
-    return unit.cell, drain.width()
+    node, gate, mid = split_fingers(unit, device, BANK_STRIPE, BANK_STRIPE)
+    unit.stack(2, 5, node)
+    unit.stack(2, 6, mid)
+    gate = pya.DBox(-GATE_REACH, gate.bottom, gate.right, gate.top)
+    for level in (2, 3):
+        unit.rect(METALS[level - 1], gate.left, gate.bottom, gate.right, gate.top)
+    unit.cuts(VIAS[1], gate, 0.19, 0.22, 0.06, rows=1)
+    unit.rect(THICK_OX, gate.left - 0.6, -0.6, node.right + 0.6, gate.top + 0.6)
+    return unit.cell, node.width(), {"node": node, "gate": gate, "mid": mid}
 
 
 def line_inverter(sheet, pmos, nmos, x, y):
@@ -294,47 +406,46 @@ def cap_bank(layout):
 
     # columns: bias resistors on the left, the units in the body, a substrate tie on the right
     columns, x = [], 0.0
-    for bit in ["floor"] + BIT_ORDER:
-        slots = 0.0 if bit == "floor" else len(P_RESISTORS) * RESISTOR_PITCH + 0.6
-        if bit == "floor":
-            body = FLOOR_SIDE + 1.2
-        else:
-            body = max(switches[bit][1] + 2.0, UNIT_SIDE[bit] + 1.2, MID_SIDE[bit] + 1.2)
+    for bit in BIT_ORDER:
+        slots = len(P_RESISTORS) * RESISTOR_PITCH + 0.6
+        body = max(switches[bit][1] + 2.0, UNIT_SIDE[bit] + 1.2, MID_SIDE[bit] + 1.2)
         columns.append((bit, x, x + slots + body / 2, x + slots + body))
         x += slots + body + 2.8
     right = x
 
     # n half, below the centre line; the p half is its mirror image
-    plates, switch_tops = [], {}
+    plates, placed_stripes = [], {}
     for bit, left, centre, body_right in columns:
-        if bit == "floor":
-            floor = pcell(layout, "cmim", w=f"{FLOOR_SIDE}u", l=f"{FLOOR_SIDE}u")
-            half.place(floor, centre - FLOOR_SIDE / 2, -1.6 - FLOOR_SIDE)
-            plates.append((centre, FLOOR_SIDE, -1.6 - FLOOR_SIDE))
-            continue
-        cell, width = switches[bit]
+        cell, width, stripes = switches[bit]
         mid, side = MID_SIDE[bit], UNIT_SIDE[bit]
-        switch_top = -(mid / 2 + 0.6 + 1.5)
-        switch_tops[bit] = switch_top
-        half.place(cell, centre - width / 2, switch_top - 9.0)
+        origin = pya.DPoint(centre - width / 2, -(mid / 2 + 2.1) - stripes["mid"].top)
+        half.place(cell, origin.x, origin.y)
+        placed = {name: box.moved(origin.x, origin.y) for name, box in stripes.items()}
+        placed_stripes[bit] = placed
 
-        # mid: the source stripe's TopMetal1 up into the middle cmim's top plate
+        # mid: the stripe's TopMetal1 up into the middle cmim's top plate
         strap = min(width, mid - 0.43) / 2
-        half.rect(METALS[5], centre - strap, switch_top - 1.7, centre + strap, -mid / 2 + 1.2)
+        half.rect(METALS[5], centre - strap, placed["mid"].bottom, centre + strap, -mid / 2 + 1.2)
 
-        # node: the drain stripe's Metal5 down into the unit cmim's bottom plate
-        cap_top = switch_top - 9.0 - 2.0
+        # node: the stripe's Metal5 down into the unit cmim's bottom plate
+        cap_top = placed["node"].bottom - 2.0
         unit = pcell(layout, "cmim", w=f"{side}u", l=f"{side}u")
         half.place(unit, centre - side / 2, cap_top - side)
         reach = min(width, side + 1.2) / 2
-        half.rect(METALS[4], centre - reach, cap_top + 0.1, centre + reach, switch_top - 8.5)
+        half.rect(METALS[4], centre - reach, cap_top + 0.1, centre + reach, placed["node"].top)
         plates.append((centre, side, cap_top - side))
 
     # drain: each top plate down to the bus
     bus_top = min(bottom for centre, side, bottom in plates) - 2.0
-    half.rect(METALS[5], 0.0, bus_top - BANK_BUS, right, bus_top)
-    for centre, side, bottom in plates:
-        half.rect(METALS[5], centre - side / 2 + 0.215, bottom + 0.7, centre + side / 2 - 0.215, bus_top - 0.5)
+    size, space, below, above = CUTS[5]
+    edges = []
+    for (centre, side, bottom), bit in zip(plates, BIT_ORDER):
+        width = strap_width(bit)
+        edges += [centre - width / 2, centre + width / 2]
+        half.rect(METALS[5], centre - width / 2, bottom + 0.7, centre + width / 2, bus_top - BANK_BUS + 0.3)
+        half.cuts(VIAS[5], pya.DBox(centre - width / 2, bus_top - BANK_BUS + 0.3, centre + width / 2, bus_top - 0.3),
+                  size, space, max(below, above))
+    half.rect(METALS[6], min(edges) - 0.5, bus_top - BANK_BUS, max(edges) + 0.5, bus_top)
 
     top.place(half.cell)
     top.place(half.cell, mirror=True)
@@ -342,9 +453,8 @@ def cap_bank(layout):
     # middle cmims, the vss strip on Metal5 and the substrate ties
     top.rect(METALS[4], 0.0, -1.0, right, 1.0)
     for bit, left, centre, body_right in columns:
-        if bit != "floor":
-            mid = MID_SIDE[bit]
-            top.place(pcell(layout, "cmim", w=f"{mid}u", l=f"{mid}u"), centre - mid / 2, -mid / 2)
+        mid = MID_SIDE[bit]
+        top.place(pcell(layout, "cmim", w=f"{mid}u", l=f"{mid}u"), centre - mid / 2, -mid / 2)
         tie_x = body_right + 0.9
         tie = pcell(layout, "ptap1", w="1u", l=f"{2 * (-bus_top - 1.0):.3f}u")
         top.place(tie, tie_x, bus_top + 1.0)
@@ -359,16 +469,14 @@ def cap_bank(layout):
         tracks[name] = -bus_top + BANK_BUS + 1.5 + index * TRACK
     line_x = {name: right + 1.0 + index * TRACK for index, name in enumerate(tracks)}
     for bit, left, centre, body_right in columns:
-        if bit == "floor":
-            continue
-        switch_top, width = switch_tops[bit], switches[bit][1]
+        placed, width = placed_stripes[bit], switches[bit][1]
         switch_left = centre - width / 2
-        levels = {"gate": (switch_top + 0.5, switch_left - 0.91), "node": (switch_top - 8.2, switch_left + 0.5),
-                  "mid": (switch_top - 0.8, switch_left + 0.5)}
+        ends = {"gate": (placed["gate"].center().y, placed["gate"].left + 0.25),
+                "node": (placed["node"].center().y, switch_left + 0.5), "mid": (placed["mid"].center().y, switch_left + 0.5)}
         for sign, names in ((1, P_RESISTORS), (-1, N_RESISTORS)):
             for slot, name in enumerate(names):
                 kind = name.split("_")[0]
-                level, target = levels[kind]
+                level, target = ends[kind]
                 inner = -sign * level
                 xr = left + 0.5 + slot * RESISTOR_PITCH
                 y0 = inner + 0.28 if sign > 0 else inner - 0.28 - RESISTOR_L
@@ -419,13 +527,11 @@ def cap_bank(layout):
     top.rect(METALS[4], rail_left, -5.3, rail_left + 0.8, 1.0)
     top.rect(METALS[4], right, -1.0, rail_left + 0.8, 1.0)
 
-    # ports; vdd reaches no device of the bank, so its port is a labelled pad
+    # ports
     top.label(1, "vdd_pa", rail_left + 0.5, 3.5, 0.3)
-    top.rect(METALS[2], rail_right + 2.0, -0.5, rail_right + 3.0, 0.5)
-    top.label(3, "vdd", rail_right + 2.5, 0.0, 0.3)
     top.label(5, "vss", 0.5, 0.0, 0.5)
-    top.label(6, "drain_n", right / 2, bus_top - BANK_BUS / 2)
-    top.label(6, "drain_p", right / 2, -bus_top + BANK_BUS / 2)
+    top.label(7, "drain_n", right / 2, bus_top - BANK_BUS / 2)
+    top.label(7, "drain_p", right / 2, -bus_top + BANK_BUS / 2)
     return top.cell
 
 
