@@ -79,6 +79,10 @@ echo "cd0_pf = $cd0"
 echo "cd0_even_pf = $cd0_even"
 echo "cd16_pf = $cd16"
 echo "cd31_pf = $cd31"
+let down = 100*($cd16 - $cd0)/$cd16
+let up = 100*($cd31 - $cd16)/$cd16
+let range = (down + up - abs(down - up))/2
+echo "range_pct = $&range"
 
 * on-resistance per half at code 16, drain wire included
 * lv gate at vdd_pa and cascode gate at the tap plus 0.6 V, the on-phase level

@@ -17,8 +17,12 @@ rbond_pa pa_wire vdd_pa 0.1
 vcore vdd 0 {vdd}
 ven en 0 {vdd}
 
-* code 16 or 0 on bit 4
+* code bits
 vb4 b4 0 {vdd*floor(code/16)}
+vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
 
 * gate drive, 0 to vdd_pa with 25 ps edges
 * Stiffer than any driver that can be built, so the bench shows the output stage's own limit.
@@ -29,7 +33,7 @@ rgate_n drive_n gate_n {drive_ohm}
 
 xswitch sw_p sw_n gate_p gate_n casc_p casc_n 0 switch_pair
 xcasc casc_p casc_n gate_p gate_n drain_p drain_n en vdd 0 casc_bias
-xbank drain_p drain_n 0 0 0 0 b4 vdd_pa 0 cap_bank
+xbank drain_p drain_n b0 b1 b2 b3 b4 vdd_pa 0 cap_bank
 xdecap centre vdd 0 decap
 xbalun drain_p drain_n centre rf_out 0 balun wout={wout}
 

@@ -328,9 +328,9 @@ def switch_pair(layout):
 # cap bank
 
 # schematic sizes: unit and middle cmim sides, and the switch finger, per bit
-UNIT_SIDE = [7.30, 10.32, 14.60, 20.65, 29.20]
-MID_SIDE = [10.32, 14.60, 20.65, 29.20, 41.30]
-SWITCH_FINGER = 10.5
+UNIT_SIDE = [5.42, 7.67, 10.84, 15.33, 21.68]
+MID_SIDE = [7.67, 10.84, 15.33, 21.68, 30.66]
+SWITCH_FINGER = 5.5
 BANK_STRIPE = 1.7
 # the gate bar reaches this far left of the Activ, to the gate resistor
 GATE_REACH = 1.16
