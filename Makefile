@@ -38,7 +38,7 @@ clean:
 
 # output stage alone against the output cmim, outside CI
 stage:
-	signoff sim design/stage.toml stage --corner ss_hot,ss_cold,tt,ff_hot --at wout=33u,36u,39u --out build/stage
+	signoff sim design/stage.toml stage --corner ss_hot,ss_cold,tt,ff_hot --at wout=33u,36u,39u --out build/stage -j 4
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS = ss_cold_max,ff_hot_min,ff_hot_cross,ff_hot_wcs,ss_hot_bcs,ss_cold_bcs
@@ -63,3 +63,11 @@ extracted: layout
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/layout -rd out=doc/layout.png -r layout/plot.py
+
+# comparator offset over its ten fixed-seed samples at the slow and fast corners, outside CI
+.PHONY: mismatch
+mismatch:
+	@status=0; \
+	signoff sim $(CONFIG) strongarm --corner ss_cold --samples 10 --out build/mismatch/ss_cold || status=1; \
+	signoff sim $(CONFIG) strongarm --corner ff_hot --samples 10 --out build/mismatch/ff_hot || status=1; \
+	exit $$status
