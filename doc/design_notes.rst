@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met on korbal, with its cause and the fix, in the order in which they were found. Figures come from the scratch block benches named with each note unless a sign-off bench is named. Everything here is schematic with estimated wire loads; nothing is drawn yet.
+These notes keep each design failure met on korbal, with its cause and the fix, in the order in which they were found. The first cut's notes come first in each section. Its figures came from scratch block benches unless a sign-off bench is named. Later figures name their bench and the view it simulated (schematic, or the drawn switch pair and bank as extracted).
 
 Switch pair and output network
 ------------------------------
@@ -17,6 +17,22 @@ Switch pair and output network
 **The divider's enable switch belonged at the top.** With the switch at the bottom, power-down left the tap at vdd, and 0.62 mA flowed through the DC resistors into the pull-downs. The switch is now an sg13_hv pmos at the top of the divider.
 
 **A static, pumped cascode gate gave less power than the boost.** To remove the boost's load on the driver, the cascode gate was fed from a charge pump (a cross-coupled doubler on the driver rail, clocked by the switch gates, with an rppd divider to about 0.9 of twice the rail). The static gate is cheap (about 1 mW), settles in 72 ns and holds every rating, but each cycle the off half's cascode source charges to the gate less a threshold (0.8 V at ss_hot, 1.2 V at ff_hot), and the lv switch dumps that charge when it turns on. With an ideal 0.5 ohm gate drive and a 3 mm cascode it gave 15.71 dBm at tt, 14.10 at ss_hot and 14.86 at ss_cold, against 16.80, 15.36 and 15.87 for the boost with a 2 ohm drive, so the main function at tt would have been lost. The boost stays, and its cost to the driver is recorded with the pa figures below. The pump version is kept as a record in these notes only.
+
+**The cross-coupled restore gave way to a drain-gated one.** Each cascode gate is now returned to the divider tap by an sg13_hv nmos whose gate is its own half's drain. While the half is off, the drain is at 2 to 4 V, far above the restore's threshold with its source 1 V above the substrate, so the restore clamps the off-phase level. While the half conducts, the drain is near vss and the restore is off. The restore's 200 um add about 0.45 pF to each drain, which the 0.2 dB it gains at ss_hot pays for. A wake from grounded cascode gates reaches 1 dB of its final power in about 25 ns, because the restore conducts from the first cycles.
+
+**A 10 kohm path from the tap fought the restore.** It centred the boost on the tap and took over 100 ns to settle against the 50 pF on each cascode gate, and the pa window was still drifting 0.07 dB in 20 ns. 100 kohm leaves the restore in charge and settles with it. The divider's top resistor went from 150 to 50 ohm, because the restores draw their charge from the tap, which sagged 28 mV with the doubled boost.
+
+**The bank's 100 kohm bias settled over 200 ns.** The drains' even-harmonic common mode pumps the on bits' switch nodes about 20 mV below vss, and 100 kohm against the bit-4 middle cmim (2.2 pF) recovers in about 220 ns, so output power crept 0.26 dB between 33 and 200 ns. The gate and node resistors are now 20 kohm, still over 200 times the switches' gate reactance at 2.44 GHz.
+
+**The boost was too small for 16 dBm at ss_hot.** With 4 x 4.7 pF a half, the cascode gate reached the tap plus 0.5 V in the on phase, and the stage bench gave 15.63 dBm at ss_hot. With the cascode gates driven from ideal sources, 1.66, 1.86 and 2.06 V in the on phase gave 15.84, 16.28 and 16.61 dBm, so the on-phase level is worth about 0.2 dB per 100 mV there. 8 x 4.7 pF lifts it to 1.72 V and gives 16.04 dBm, at the cost of about 1.6 pF more load on each switch gate. A narrower cascode (3 mm) with the larger boost lost 0.3 dB, and a shorter on-time (46% and 42% duty) raised the stage's efficiency by only 1 to 2 points while losing 0.15 to 0.4 dB.
+
+**The drawn switch pair added 0.52 pF to each drain.** Extracted with 5 um fingers, the switch pair's drain carried 157 fF to the cascode gate, 378 fF to the middle node and 101 fF to vss more than the schematic, mostly sidewall capacitance between the fingers' stripes, and the stage bench lost 0.13 dB at ss_hot (15.88 dBm). The units now have 10 um fingers, which halves the stripes, and the bank's floor cmims went, because the drawn drains keep code 0 far above 2.2 pF.
+
+**Magic's finger devices made the whole-PA benches unusable.** Magic extracts each gate finger as a device, so the switch pair came out as 3400 devices and a 2 ns transient took 195 s instead of 3 s. ``tools/fold_extracted.py`` folds the fingers that share a model, a length and their nets back into the schematic's units, each with its share of the fingers' junction areas, and keeps every capacitor Magic found. signoff matches the folded netlist against the schematic like Magic's own.
+
+**A wide bank range cost output power at every corner.** The stage bench on the drawn switch pair and bank gives 0.56 dB more at code 0 than at code 16 at ss_hot (16.51 against 15.95 dBm), and code 0 also gives the most at ss_cold and ff_hot, so output power falls with drain capacitance over the whole bank and the best fixed code sits at its bottom. A range of 25% either way (80 fF LSB) put 3.7 pF on each drawn drain at code 16. The LSB is now 44 fF, about 17% either way of 3.0 pF at code 16 (above the specification's 15%, row bank_range), which gave 0.34 dB more at ss_hot (16.29 dBm with the stage bench's stiff drive). Code 0 keeps 2.37 pF at ff_hot, above the even-mode floor of 2.2 pF. The bank's own row bank_lsb was written for the 25% range and stays as a listed miss.
+
+**Drawing the core.** The first layouts failed DRC on Via2 clashes where device stripes reached into the buses, Metal1 and Metal2 pads below minimum area, ThickGateOx spacing between neighbouring bank inverters, a Metal2 endcap at the resistor ends, a TopMetal1 width of 1.6 um against 1.64 um, off-grid shapes from an unsnapped row pitch, and Via3 cuts past a Metal4 pad; each was mended in ``layout/core.py``. LVS first failed where the bank's line-inverter nmos reached vss only through the substrate and where drv_final's two rail buses were separate nets. A first floorplan of the bank put about 200 um of bias wiring on each switch node and gave 39 fF per LSB against 55 fF on the schematic; the resistors now sit beside each switch.
 
 Gate driver
 -----------
@@ -78,6 +94,12 @@ Calibration sense path
 **The detector settles more slowly with its loads.** With the sample-and-hold and the comparator attached, env settles with a 38 ns time constant and held with 48 ns at tt. The plan's two clock periods (100 ns) after a code move leave about 7% of a step; about 200 ns is needed for full settling. The calibration logic, when written, must wait that long.
 
 **The comparator's offset is 1.86 mV sigma, against 0.7 mV.** On 0.95 to 1.1 V the StrongARM has a gain of only about 3 before the latch fires, so the latch's mismatch reaches the input, and the kit draws a 2 nm length mismatch for each instance that width does not average out. Changing the tail, latch and switch sizes, or splitting devices into separate instances, did not go below about 1 mV. A preamplifier or a much larger input pair with a larger hold capacitor is needed. The decision time is also 3.97 ns at ss_cold and 2.95 ns at ss_hot against 2 ns, because Vtn + abs(Vtp) is close to vdd_pa at ss. Both rows are pending.
+
+**The comparator's offset came down to 1.37 mV sigma, not 0.7 mV.** The comparator is now an integrating pmos preamplifier (16 instances of 10/0.5 um a side) ahead of a StrongARM latch with no tail, with 0.29 pF per gate to cancel the input pair's channel charge and the swap moved behind the 1 pF sampling capacitors. Its decision at 1 mV takes 1.96 ns at ss_cold, 1.84 at ss_hot, 1.19 at tt and 0.79 at ff_hot, and the sampling pedestal is under 0.04 mV. Three attempts are recorded: a double-tail latch that decided before its preamplifier (5.7 mV sigma, scratch deck), a preamplifier ahead of a StrongARM with a tail (about 1.2 mV, 2.2 ns at ss_cold, scratch deck), and the present design (1.37 mV over 10 samples at tt, 1.14 mV at ss_cold and 2.40 mV at ff_hot, strongarm bench). One integrating stage on 0.95 V reaches a gain of only about 5 before the latch engages, so the latch's nmos (0.75 mV of the sigma on their own) still reach the input. A second stage or offset storage would close it at about 0.4 ns more at ss_cold, which the 41 ps of decision margin there does not have.
+
+**The swap shorted env to held.** The straight and crossed switches conducted together for an instant and moved held 37% of the way to env. Break-before-make gates on vdd bring the share to about 22%, and the swap gates moved to vdd because switches gated at vdd_pa were too resistive at ss_cold.
+
+**clk_b rose for 7 ns at ss_cold.** The hv level shifter's pull-up is weak there, so the sampling switches closed again before the latch had reset and kicked env by 2.5 mV. A skewed inverter behind clk_b now times the resets, and the kick is 0.14 mV.
 
 Benches
 -------

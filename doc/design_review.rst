@@ -113,3 +113,116 @@ Second review
      - serious
      - The verdict is defined for both swap states (1 when inp is above inn with swap low, and when inn is above inp with swap high) and checked on the transistor comparator. The model bench, when written, must also require calibrated power within 0.1 dB of the best code with optima on both sides of 16.
      - strongarm (row comparator_polarity) and calstep (row calstep_verdict) on transistors; the model part is listed in ``signoff/pending``
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, its sign-off run was repeated on a clean clone, and the power stage was measured on its own with the kit's devices. The numbering continues from the first review. The figures that close each case are in the README's results table under the rows named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - At ff_hot, code 16, en falls while RF runs. Both switch gates are briefly high together and are then cut, and a cascode sees 4.95 V.
+     - serious
+     - A sequenced shutdown. The driver stops each half only while its gate is low, so the last cut is a normal one, the cascode gates are held for about 10 ns after en falls and then ramp to vss, and the driver's rail opens after both gates are held low.
+     - rfstart, en falling with RF running, at ff_hot and ss_cold (rows of the project's own on its lv and hv peaks); chain, power-down with RF running, at ff_hot (rows chain_stress_lv and chain_stress_hv)
+   * - DR-14
+     - When RF stops with en high, the gate that stayed high is cut off abruptly and a cascode sees 5.44 V at ff_hot.
+     - serious
+     - Without RF the driver takes the switch gates low through a soft path, never at full rate.
+     - rfstart with RF stopping at two phases of the cycle (rows of the project's own)
+   * - DR-15
+     - The first taper stage's pull-down, which made the gates rest low without RF, skewed the duty cycle and cost 3.5 dB at ss_cold.
+     - serious
+     - A rest state that does not bias the RF path, and the duty cycle at the switch gates held at 50 +- 3%.
+     - pa (printed duty_pct), drv_final's own row final_duty, rfstart (row rf_absent_gates_low)
+   * - DR-16
+     - The driver took about 160 mW, 2.5 times the C x V^2 x f of its final load, so DC power was 287 mW at tt.
+     - serious
+     - The driver is budgeted from its loads: standing current only in the input stage, taper near 3, no crowbar current in the final stage.
+     - pa at every corner (rows pdc and pae, printed drv_mw)
+   * - DR-17
+     - With ideal gate drive the output stage itself gave 15.4 to 15.8 dBm at ss_hot, because the cross-coupled restore could not clamp the cascode gate against its body effect.
+     - serious
+     - A restore gated by its own half's drain, which swings 2 to 4 V while the half is off, clamps the off-phase level to the tap. The boost cmim was doubled to 8 x 4.7 pF a half, lv 4.5 mm and hv 4 mm in 250 um units, and the output cmim was chosen for the drawn drain capacitance with the stage bench.
+     - stack (rows stack_on_resistance and stack_even_mode_floor), the stage bench outside CI (``make stage``), pa at ss_hot (rows pout and main_corners, printed casc_on_v and casc_off_v)
+   * - DR-18
+     - vdd_pa reached the centre tap through 0.05 ohm from an ideal source, so every bench hid the ripple that 46 to 52 mA at 4.88 GHz makes on a bond wire.
+     - serious
+     - Every bench feeds vdd_pa and vdd through 1 nH and 0.1 ohm, and the decap block puts 147 pF at the centre tap, 117.6 pF of it behind 48 ohm rppd per cmim.
+     - pa (printed ripple_mv), and every whole-PA bench through the shared harness
+   * - DR-19
+     - The pa settling guard compared windows 4.1 ns apart and passed a run still drifting by 0.03 dB in 10 ns.
+     - moderate
+     - The guard compares the last ten cycles with ten cycles 20 ns earlier.
+     - the measurement's tests (test_pa_settling_window_is_twenty_ns_back) and pa at every corner
+   * - DR-20
+     - The loop-gain formula in inbias had the wrong sign on its current-injection term.
+     - moderate
+     - The sign is corrected, and the measurement is tested on a two-pole loop with a known phase margin.
+     - the loop-gain test in tests/ and inbias at every corner (row stability)
+   * - DR-21
+     - Stress covered 2 ns of steady state only, and in power-down the rail switch sat at 1.3176 V against 1.32 V.
+     - moderate
+     - A chained run at ff_hot covers wake, a code move from 0 to 31 and back with RF running, and power-down, with the peak search over every sg13_lv and sg13_hv device.
+     - chain at ff_hot (rows chain_stress_lv and chain_stress_hv); stress keeps codes 0, 16 and 31 in steady state
+   * - DR-22
+     - The stack's loss resistance and drain capacitance in the documents came from decks outside the project.
+     - moderate
+     - The stack bench is kept and run in CI.
+     - stack at every corner (printed ron_ohm, cd0_pf, cd16_pf, cd31_pf)
+   * - DR-23
+     - verdict had no load in any whole-PA bench, inbias drove an ideal 4 pF in place of drv_final, and the comparator's decision time was measured from 100 ohm sources.
+     - minor
+     - The harness loads verdict with 15 fF, inbias instantiates drv_final, and the decision-time bench drives the comparator from source impedances like env's and held's.
+     - stress, inbias and strongarm
+   * - DR-24
+     - Two size comments were wrong (rail decoupling, taper ratio).
+     - minor
+     - Corrected as the blocks were resized.
+     - reading of the driver's netlists
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - With a 4 mm switch and the boost, each half switches about 13 pF, so the driver's final load alone takes 64 mW at tt, and even a lossless driver gives 24.7% PAE at ss_hot.
+     - serious
+     - The driver is budgeted from its loads, and recycling gate charge between the antiphase gates was attempted. Where the budget cannot be met, PAE and DC power stay pending with this analysis and the attempts in the design notes.
+     - pa at every corner (rows pae and pdc, printed drv_mw)
+   * - DR-26
+     - About 1.9 pF stays on each drain whatever the code, so a range of 25% either way inside 2.5 pF leaves 1.83 pF at code 0, where the even-mode tank resonates on the second harmonic.
+     - serious
+     - About 3.4 pF per drain at code 16 on the schematic, more once drawn, with an LSB of 80 fF, so code 0 stays above 2.2 pF at bcs and the range is at least 25% either way. The bank switches' off-state capacitance is about 0.2 of their cmim.
+     - stack at every corner (row stack_even_mode_floor, printed cd0_pf, cd16_pf, cd31_pf); cap_bank's own row bank_lsb; pa and stress at codes 0 and 31
+   * - DR-27
+     - With a gate held high after RF stops, the primary current ramps towards 0.35 A, and turning it off within one RF period adds 1.8 to 2.7 V to the drain.
+     - serious
+     - drv_final has a shutdown input that turns its pmos off and discharges the switch gate through a sized nmos over at least 0.5 ns, and en falling is gated on an RF falling edge.
+     - rfstart at ff_hot with the gate held high after RF stops (rows of the project's own)
+   * - DR-28
+     - An sg13_lv pmos rail header with its gate at vdd is forward-biased by 20 mV at vdd 1.08 V with vdd_pa 1.1 V and leaks 13 to 150 uA at ff and 85 C.
+     - serious
+     - A rail device that is reverse-biased at every supply combination.
+     - sleep at that crossing, a row of the project's own
+   * - DR-29
+     - The extended transients came to 215 to 250 CPU minutes at the first cut's rate.
+     - moderate
+     - New transients are budgeted in seconds per simulated ns, the ff_hot transients are chained after one settle, and device peaks are taken inside the run.
+     - the README's run-time table and the wall time of ``.ci/run``
