@@ -1,7 +1,6 @@
 * korbal drv_final: duty cycle at the switch gates, loaded as in the PA
-* A 2.44 GHz antiphase square with 40 ps edges through 2 ohm stands in for each of
-* drv_gate's predrivers, which drive the pmos and nmos gates of a half together
-* while the driver runs, and the footer of the gated ground is 0.1 ohm. Each gate drives the wire
+* A 2.44 GHz antiphase square with 40 ps edges through 2 ohm stands in for the
+* taper's last inverter, and the rail switch is 0.1 ohm. Each gate drives the wire
 * estimate of korbal_pa, the switch pair's 18 lv units and, through the boost
 * cmims, its 16 cascode units, whose gate is held at the divider tap through
 * 10 kohm in place of the restore.
@@ -12,13 +11,11 @@ ven en 0 {vdd}
 vtap tap 0 {0.98*vdd}
 vin_p src_p 0 pulse(0 {vdd_pa} 0 40p 40p 164.9p 409.8p)
 vin_n src_n 0 pulse({vdd_pa} 0 0 40p 40p 164.9p 409.8p)
-rsrc_pp src_p pgate_p 2
-rsrc_pn src_p ngate_p 2
-rsrc_np src_n pgate_n 2
-rsrc_nn src_n ngate_n 2
-rvgnd vgnd 0 0.1
+rsrc_p src_p in_p 2
+rsrc_n src_n in_n 2
+rrail vdd_pa rail 0.1
 
-xfinal pgate_p ngate_p pgate_n ngate_n final_p final_n vdd_pa vgnd 0 drv_final
+xfinal in_p in_n final_p final_n rail en vdd 0 drv_final
 
 * link
 rlink_p final_p gate_p 0.2

@@ -537,8 +537,7 @@ def cap_bank(layout):
 
 # final driver
 
-# 2 mm of nmos and 4 mm of pmos a half, in 250 um units
-DRIVER_NMOS_UNITS, DRIVER_PMOS_UNITS = 8, 16
+DRIVER_NMOS_UNITS, DRIVER_PMOS_UNITS = 6, 12
 NMOS_PITCH, PMOS_PITCH = 7.4, 7.9
 RAIL_STRAP = 8.0
 assert RAIL_STRAP * LIMIT_MA_PER_UM[7] >= PEAK_MA
@@ -550,23 +549,21 @@ def drv_final(layout):
     n_unit, width = mos_unit(layout, "driver_n_unit", nmos, False)
     p_unit, _ = mos_unit(layout, "driver_p_unit", pmos, False, well=True)
 
-    # vgnd at the centre, then the nmos column, the output bus, the pmos column
-    # (mirrored, so its sources reach out) and the rail. The nmos sources sit on the
-    # gated ground, so their substrate ties run under the vgnd bus on Metal1 to a vss
-    # spine on the centre line.
+    # vss at the centre, then the nmos column, the output bus, the pmos column
+    # (mirrored, so its sources reach out) and the rail
     half = Sheet(layout, "driver_half")
-    vgnd_half = BUS_WIDTH / 2
-    n_x = vgnd_half + BUS_GAP
+    vss_half = BUS_WIDTH / 2
+    n_x = vss_half + BUS_GAP
     out_x = n_x + width + BUS_GAP
     p_x = out_x + BUS_WIDTH + BUS_GAP
     rail_x = p_x + width + BUS_GAP
     n_top, p_top = DRIVER_NMOS_UNITS * NMOS_PITCH, DRIVER_PMOS_UNITS * PMOS_PITCH
-    bottom = -4.0
+    bottom = -12.0
     for row in range(DRIVER_NMOS_UNITS):
         y = row * NMOS_PITCH
         half.place(n_unit.cell, n_x, y)
-        half.rect(METALS[0], 0.0, y - 1.19, n_x + 0.4, y - 0.61)
-    half.rect(METALS[0], 0.0, -1.19, 0.3, (DRIVER_NMOS_UNITS - 1) * NMOS_PITCH - 0.61)
+        half.rect(METALS[0], 0.3, y - 1.19, n_x + 0.4, y - 0.61)
+        half.stack(1, 2, pya.DBox(0.3, y - 1.19, vss_half - 0.3, y - 0.61))
     for row in range(DRIVER_PMOS_UNITS):
         y = row * PMOS_PITCH
         half.place(p_unit.cell, p_x + width, y, mirror=True, rotation=180)
@@ -574,14 +571,28 @@ def drv_final(layout):
         half.stack(1, 2, pya.DBox(rail_x + 0.3, y - TIE_TOP - 0.97, rail_x + BUS_WIDTH - 0.3, y - TIE_TOP - 0.03))
     half.rect(NWELL, p_x - 0.6, -TIE_TOP - 1.5, p_x + width + 0.6, p_top - 2.0)
 
-    # buses, and a gate bus over each column: the pmos and nmos gates are driven apart
-    half.stack(2, 6, pya.DBox(0.0, bottom, vgnd_half, n_top), trim=0.15)
+    # buses, and the input bus over both columns
+    half.stack(2, 6, pya.DBox(0.0, bottom, vss_half, n_top), trim=0.15)
     half.stack(2, 5, pya.DBox(out_x, bottom, out_x + BUS_WIDTH, p_top))
     half.stack(2, 6, pya.DBox(rail_x, -2.6, rail_x + BUS_WIDTH, p_top))
     gate_n = (n_x + (width - GATE_BUS) / 2, n_x + (width + GATE_BUS) / 2)
     gate_p = (p_x + (width - GATE_BUS) / 2, p_x + (width + GATE_BUS) / 2)
-    half.rect(METALS[5], gate_n[0], -2.6, gate_n[1], n_top)
+    half.rect(METALS[5], gate_n[0], -2.6, gate_n[1], n_top + GATE_BUS)
     half.rect(METALS[5], gate_p[0], -2.6, gate_p[1], p_top)
+    half.rect(METALS[5], gate_n[0], n_top, gate_p[1], n_top + GATE_BUS)
+
+    # hold-down: its drain on the output bus, its source on the vss bus
+    hold = pcell(layout, "nmosHV", w="4u", l="0.45u", ng=1)
+    hx, hy = n_x + 4.0, -7.0
+    half.place(hold, hx, hy)
+    half.rect(THICK_OX, hx - 0.6, hy - 2.0, hx + 1.73, hy + 4.52)
+    half.rect(METALS[0], 0.3, hy + 3.0, hx + 0.23, hy + 3.6)
+    half.stack(1, 2, pya.DBox(0.3, hy + 3.0, vss_half - 0.3, hy + 3.6))
+    half.rect(METALS[0], hx + 0.9, hy, out_x + BUS_WIDTH - 0.3, hy + 0.6)
+    half.stack(1, 2, pya.DBox(out_x + 0.3, hy, out_x + BUS_WIDTH - 0.3, hy + 0.6))
+    half.rect(POLY, hx + 0.34, hy - 1.3, hx + 0.79, hy)
+    half.rect(CONT, hx + 0.485, hy - 1.08, hx + 0.645, hy - 0.92)
+    half.rect(METALS[0], 0.0, hy - 1.2, hx + 0.71, hy - 0.8)
 
     # the two rails meet on TopMetal2 across the top
     half.stack(6, 7, pya.DBox(rail_x, p_top - RAIL_STRAP, rail_x + BUS_WIDTH, p_top))
@@ -591,15 +602,42 @@ def drv_final(layout):
     top.place(half.cell)
     top.place(half.cell, mirror=True, rotation=180)
 
+    # the hold inverter under the vss bus, nmos on top, on vdd
+    inverter = Sheet(layout, "hold_inverter")
+    gate, output = line_inverter(inverter, pcell(layout, "pmosHV", w="2u", l="0.45u", ng=1),
+                                 pcell(layout, "nmosHV", w="1u", l="0.45u", ng=1), 0.0, 0.0)
+    inverter.rect(THICK_OX, -0.62, -3.72, 1.75, 2.62)
+    ntap = pcell(layout, "ntap1", w="3u", l="1u")
+    inverter.place(ntap, -1.0, 3.0)
+    inverter.rect(METALS[0], -1.0, 3.0, 2.0, 4.0)
+    inverter.rect(NWELL, -1.3, -0.62, 2.3, 4.3)
+    inverter.place(pcell(layout, "ptap1", w="3u", l="0.8u"), -1.0, -5.3)
+    inverter.rect(METALS[0], -1.0, -5.3, 2.0, -4.5)
+    for pad in (gate, output):
+        inverter.rect(METALS[1], pad.x - 0.15, pad.y - 0.25, pad.x + 0.15, pad.y + 0.25)
+    inverter.cuts(VIAS[1], pya.DBox(gate.x - 0.15, gate.y - 0.15, gate.x + 0.15, gate.y + 0.15), 0.19, 0.29, 0.05)
+    inverter.rect(METALS[2], gate.x - 0.15, gate.y - 0.15, gate.x + 2.5, gate.y + 0.15)
+    origin = pya.DPoint(-0.565, bottom - 6.0)
+    top.place(inverter.cell, origin.x, origin.y, mirror=True)
+
+    # hold: around the inverter's vss rail on Metal1 and up under the vss bus
+    out = pya.DPoint(origin.x + output.x, origin.y - output.y)
+    top.rect(METALS[0], out.x - 0.145, out.y - 0.15, 2.15, out.y + 0.15)
+    top.rect(METALS[0], 1.85, out.y - 0.15, 2.15, -7.8)
+
+    # the inverter's vss rail joins the vss bus
+    top.rect(METALS[1], -1.5, origin.y + 4.5, -0.6, bottom + 0.5)
+    top.cuts(VIAS[0], pya.DBox(-1.5, origin.y + 4.5, -0.6, origin.y + 5.3), 0.19, 0.29, 0.05)
+
     # ports
     middle = n_top / 2
     for side, suffix in ((1, "n"), (-1, "p")):
         top.label(5, f"gate_{suffix}", side * (out_x + BUS_WIDTH / 2), middle)
-        top.label(6, f"ngate_{suffix}", side * (gate_n[0] + gate_n[1]) / 2, middle)
-        top.label(6, f"pgate_{suffix}", side * (gate_p[0] + gate_p[1]) / 2, middle)
+        top.label(6, f"in_{suffix}", side * (gate_n[0] + gate_n[1]) / 2, middle)
     top.label(6, "rail", rail_x + BUS_WIDTH / 2, middle)
-    top.label(6, "vgnd", 0.0, middle)
-    top.label(1, "vss", 0.0, -0.9, 0.3)
+    top.label(6, "vss", 0.0, middle)
+    top.label(3, "en", origin.x + gate.x + 2.2, origin.y - gate.y, 0.3)
+    top.label(1, "vdd", origin.x + 0.5, origin.y - 3.5, 0.3)
     return top.cell
 
 

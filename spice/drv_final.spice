@@ -1,13 +1,20 @@
-* drv_final: split-gate final inverters that drive the switch gates (drawn)
-.subckt drv_final pgate_p ngate_p pgate_n ngate_n gate_p gate_n rail vgnd vss
+* drv_final: final driver inverters and power-down hold-downs
+.subckt drv_final in_p in_n gate_p gate_n rail en vdd vss
 
-* About 13 pF a half: 6.4 pF of lv switch gate, 6.3 pF through the boost cmims in series
-* with the cascode gate, and the gate wire. The pmos is twice the nmos for equal edges.
-* Separate gates let drv_gate turn the pmos off before the nmos turns on, and turn both off
-* for the soft shutdown. The nmos sources sit on drv_rail's gated ground; their bulk is
-* the substrate.
-XFP_p gate_p pgate_p rail rail sg13_lv_pmos w=4000u l=0.13u ng=800
-XFN_p gate_p ngate_p vgnd vss sg13_lv_nmos w=2000u l=0.13u ng=400
-XFP_n gate_n pgate_n rail rail sg13_lv_pmos w=4000u l=0.13u ng=800
-XFN_n gate_n ngate_n vgnd vss sg13_lv_nmos w=2000u l=0.13u ng=400
+* half p
+* about 13 pF a half (switch gate plus the boost cmims in series with the cascode gate),
+* so three times the first cut; pmos twice the nmos to balance the edges at ss
+XFNP gate_p in_p vss vss sg13_lv_nmos w=1500u l=0.13u ng=300
+XFPP gate_p in_p rail rail sg13_lv_pmos w=3000u l=0.13u ng=600
+
+* half n
+XFNN gate_n in_n vss vss sg13_lv_nmos w=1500u l=0.13u ng=300
+XFPN gate_n in_n rail rail sg13_lv_pmos w=3000u l=0.13u ng=600
+
+* hold-downs
+* hv because their gates swing to vdd, small because they only hold leakage
+XHLN hold en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XHLP hold en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+XHDP gate_p hold vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+XHDN gate_n hold vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 .ends drv_final

@@ -34,8 +34,8 @@ XCPP in_p gate_p_p cap_cmim w=16u l=16u
 XMNP out_p gate_n_p vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 XMPP out_p gate_p_p stage_top vdd_pa sg13_lv_pmos w=64u l=0.13u ng=16
 * feedback and bias resistors far above the coupling caps' reactance at 2.44 GHz
-XRFP out_p gate_n_p vss rppd w=0.5u l=20u b=0
-XRPP pbias gate_p_p vss rppd w=0.5u l=4u b=0
+XRFP out_p gate_n_p vss rppd w=0.5u l=80u b=0
+XRPP pbias gate_p_p vss rppd w=0.5u l=20u b=0
 * gate clamps, minimum width to keep the gate nodes light
 XGNP gate_n_p sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XGPP gate_p_p awake vdd_pa vdd_pa sg13_lv_pmos w=1u l=0.13u ng=1
@@ -45,8 +45,8 @@ XCNN in_n gate_n_n cap_cmim w=16u l=16u
 XCPN in_n gate_p_n cap_cmim w=16u l=16u
 XMNN out_n gate_n_n vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 XMPN out_n gate_p_n stage_top vdd_pa sg13_lv_pmos w=64u l=0.13u ng=16
-XRFN out_n gate_n_n vss rppd w=0.5u l=20u b=0
-XRPN pbias gate_p_n vss rppd w=0.5u l=4u b=0
+XRFN out_n gate_n_n vss rppd w=0.5u l=80u b=0
+XRPN pbias gate_p_n vss rppd w=0.5u l=20u b=0
 XGNN gate_n_n sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XGPN gate_p_n awake vdd_pa vdd_pa sg13_lv_pmos w=1u l=0.13u ng=1
 

@@ -1,66 +1,90 @@
-* drv_taper: five DC-coupled inverters a half, with antiphase keepers and a duty-cycle loop
-.subckt drv_taper in_p in_n mid_p mid_n low_p low_n vdd_pa vgnd vss
+* drv_taper: taper inverters on the gated driver rail
+.subckt drv_taper in_p in_n out_p out_n rail en vdd vdd_pa vss
 
-* Every stage steps up by about 2.2, counting the next stage's keepers, from the input
-* stage's 96 um to the 3.2 mm of drv_gate's inputs; pmos twice the nmos. The nmos sit on the
-* gated ground that drv_rail opens in power-down.
-* The keepers, a fifth of each stage, are cross-coupled inverters between the halves. They
-* hold the two halves in antiphase, and without RF they latch, so that drv_control's
-* detectors read a still chain at either level.
-* The first stage is AC coupled, and its input is biased from its own half's last output
-* through 40 kohm (five inversions, so negative feedback). The loop settles where that
-* output's mean equals the first stage's trip point, about half the rail, so it centres
-* the duty cycle at mid against the skew that five stages build up; 40 kohm with the
-* 0.86 pF coupling cap gives about 35 ns.
+* rail switch gate
+* hv because its gate takes en directly, sized to turn the rail on within about 20 ns at ss_cold
+* The series resistor slows en at this inverter. A sharp edge couples through the inverter
+* and lifts the switch gate a few mV above vdd, past the rail switch's 1.32 V gate-drain rating.
+XSLR en en_slow vss rppd w=0.5u l=60u b=0
+XSLN sleep en_slow vss vss sg13_hv_nmos w=60u l=0.45u ng=6
+XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 
-Xt1n_p m1_p b1_p vgnd vss sg13_lv_nmos w=43u l=0.13u ng=9
-Xt1p_p m1_p b1_p vdd_pa vdd_pa sg13_lv_pmos w=86u l=0.13u ng=17
-Xt1kn_p m1_p m1_n vgnd vss sg13_lv_nmos w=9u l=0.13u ng=2
-Xt1kp_p m1_p m1_n vdd_pa vdd_pa sg13_lv_pmos w=17u l=0.13u ng=3
-Xt1n_n m1_n b1_n vgnd vss sg13_lv_nmos w=43u l=0.13u ng=9
-Xt1p_n m1_n b1_n vdd_pa vdd_pa sg13_lv_pmos w=86u l=0.13u ng=17
-Xt1kn_n m1_n m1_p vgnd vss sg13_lv_nmos w=9u l=0.13u ng=2
-Xt1kp_n m1_n m1_p vdd_pa vdd_pa sg13_lv_pmos w=17u l=0.13u ng=3
-* first-stage coupling and duty-cycle feedback
-Xt1c_p in_p b1_p cap_cmim w=24u l=24u
-Xt1r_p mid_p b1_p vss rppd w=0.5u l=78u b=0
-Xt1c_n in_n b1_n cap_cmim w=24u l=24u
-Xt1r_n mid_n b1_n vss rppd w=0.5u l=78u b=0
+* rail switch
+* 12 mm for the boosted final stage's current, about 170 mA at tt.
+* Its gate at vdd in power-down reverses its Vgs by vdd - vdd_pa to cut leakage
+XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=12000u l=0.13u ng=1200
 
-Xt2n_p m2_p m1_p vgnd vss sg13_lv_nmos w=79u l=0.13u ng=16
-Xt2p_p m2_p m1_p vdd_pa vdd_pa sg13_lv_pmos w=157u l=0.13u ng=31
-Xt2kn_p m2_p m2_n vgnd vss sg13_lv_nmos w=16u l=0.13u ng=3
-Xt2kp_p m2_p m2_n vdd_pa vdd_pa sg13_lv_pmos w=31u l=0.13u ng=6
-Xt2n_n m2_n m1_n vgnd vss sg13_lv_nmos w=79u l=0.13u ng=16
-Xt2p_n m2_n m1_n vdd_pa vdd_pa sg13_lv_pmos w=157u l=0.13u ng=31
-Xt2kn_n m2_n m2_p vgnd vss sg13_lv_nmos w=16u l=0.13u ng=3
-Xt2kp_n m2_n m2_p vdd_pa vdd_pa sg13_lv_pmos w=31u l=0.13u ng=6
+* rail decoupling
+* about 260 pF, it carries the final stage's edge current
+XDEC0 rail vss cap_cmim w=70u l=70u
+XDEC1 rail vss cap_cmim w=70u l=70u
+XDEC2 rail vss cap_cmim w=70u l=70u
+XDEC3 rail vss cap_cmim w=70u l=70u
+XDEC4 rail vss cap_cmim w=70u l=70u
+XDEC5 rail vss cap_cmim w=70u l=70u
+XDEC6 rail vss cap_cmim w=70u l=70u
+XDEC7 rail vss cap_cmim w=70u l=70u
+XDEC8 rail vss cap_cmim w=70u l=70u
+XDEC9 rail vss cap_cmim w=70u l=70u
+XDEC10 rail vss cap_cmim w=70u l=70u
+XDEC11 rail vss cap_cmim w=70u l=70u
+XDEC12 rail vss cap_cmim w=70u l=70u
+XDEC13 rail vss cap_cmim w=70u l=70u
+XDEC14 rail vss cap_cmim w=70u l=70u
+XDEC15 rail vss cap_cmim w=70u l=70u
+XDEC16 rail vss cap_cmim w=70u l=70u
+XDEC17 rail vss cap_cmim w=70u l=70u
+XDEC18 rail vss cap_cmim w=70u l=70u
+XDEC19 rail vss cap_cmim w=70u l=70u
+XDEC20 rail vss cap_cmim w=70u l=70u
+XDEC21 rail vss cap_cmim w=70u l=70u
+XDEC22 rail vss cap_cmim w=70u l=70u
+XDEC23 rail vss cap_cmim w=70u l=70u
+XDEC24 rail vss cap_cmim w=70u l=70u
+XDEC25 rail vss cap_cmim w=70u l=70u
+XDEC26 rail vss cap_cmim w=70u l=70u
+XDEC27 rail vss cap_cmim w=70u l=70u
+XDEC28 rail vss cap_cmim w=70u l=70u
+XDEC29 rail vss cap_cmim w=70u l=70u
+XDEC30 rail vss cap_cmim w=70u l=70u
+XDEC31 rail vss cap_cmim w=70u l=70u
 
-Xt3n_p m3_p m2_p vgnd vss sg13_lv_nmos w=144u l=0.13u ng=29
-Xt3p_p m3_p m2_p vdd_pa vdd_pa sg13_lv_pmos w=289u l=0.13u ng=58
-Xt3kn_p m3_p m3_n vgnd vss sg13_lv_nmos w=29u l=0.13u ng=6
-Xt3kp_p m3_p m3_n vdd_pa vdd_pa sg13_lv_pmos w=58u l=0.13u ng=12
-Xt3n_n m3_n m2_n vgnd vss sg13_lv_nmos w=144u l=0.13u ng=29
-Xt3p_n m3_n m2_n vdd_pa vdd_pa sg13_lv_pmos w=289u l=0.13u ng=58
-Xt3kn_n m3_n m3_p vgnd vss sg13_lv_nmos w=29u l=0.13u ng=6
-Xt3kp_n m3_n m3_p vdd_pa vdd_pa sg13_lv_pmos w=58u l=0.13u ng=12
+* half p
+* The first stage is AC coupled and self-biased, so it slices at its own trip point.
+* Stage widths step by about 2.2 and the pmos is 2.5 times the nmos, which keeps rise and fall
+* delays equal at ss. A skew grows from stage to stage there, because the devices sit near threshold
+* at 0.95 V and each edge inherits the slope of the one before.
+* The pull-down holds the first stage below its trip point when no RF is present, so its output
+* rests high and, after five inversions and the final stage, both switch gates rest low. Its
+* wider nmos gives back some of the duty cycle that the offset costs; at ss_cold a wider nmos
+* gives more power but loses the rest state at ff_hot.
+* The fifth stage is the first cut's final inverter and drives a final stage three times wider.
+XT1CP in_p bias1_p cap_cmim w=24u l=24u
+XT1RP mid1_p bias1_p vss rppd w=0.5u l=30u b=0
+XT1DP bias1_p vss vss rppd w=0.5u l=270u b=0
+XT1NP mid1_p bias1_p vss vss sg13_lv_nmos w=56u l=0.13u ng=14
+XT1PP mid1_p bias1_p rail rail sg13_lv_pmos w=64u l=0.13u ng=16
+XT2NP mid2_p mid1_p vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XT2PP mid2_p mid1_p rail rail sg13_lv_pmos w=125u l=0.13u ng=25
+XT3NP mid3_p mid2_p vss vss sg13_lv_nmos w=110u l=0.13u ng=22
+XT3PP mid3_p mid2_p rail rail sg13_lv_pmos w=275u l=0.13u ng=55
+XT4NP mid4_p mid3_p vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+XT4PP mid4_p mid3_p rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+XT5NP out_p mid4_p vss vss sg13_lv_nmos w=500u l=0.13u ng=100
+XT5PP out_p mid4_p rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
 
-Xt4n_p low_p m3_p vgnd vss sg13_lv_nmos w=264u l=0.13u ng=53
-Xt4p_p low_p m3_p vdd_pa vdd_pa sg13_lv_pmos w=529u l=0.13u ng=106
-Xt4kn_p low_p low_n vgnd vss sg13_lv_nmos w=53u l=0.13u ng=11
-Xt4kp_p low_p low_n vdd_pa vdd_pa sg13_lv_pmos w=106u l=0.13u ng=21
-Xt4n_n low_n m3_n vgnd vss sg13_lv_nmos w=264u l=0.13u ng=53
-Xt4p_n low_n m3_n vdd_pa vdd_pa sg13_lv_pmos w=529u l=0.13u ng=106
-Xt4kn_n low_n low_p vgnd vss sg13_lv_nmos w=53u l=0.13u ng=11
-Xt4kp_n low_n low_p vdd_pa vdd_pa sg13_lv_pmos w=106u l=0.13u ng=21
-
-Xt5n_p mid_p low_p vgnd vss sg13_lv_nmos w=485u l=0.13u ng=97
-Xt5p_p mid_p low_p vdd_pa vdd_pa sg13_lv_pmos w=970u l=0.13u ng=194
-Xt5kn_p mid_p mid_n vgnd vss sg13_lv_nmos w=97u l=0.13u ng=19
-Xt5kp_p mid_p mid_n vdd_pa vdd_pa sg13_lv_pmos w=194u l=0.13u ng=39
-Xt5n_n mid_n low_n vgnd vss sg13_lv_nmos w=485u l=0.13u ng=97
-Xt5p_n mid_n low_n vdd_pa vdd_pa sg13_lv_pmos w=970u l=0.13u ng=194
-Xt5kn_n mid_n mid_p vgnd vss sg13_lv_nmos w=97u l=0.13u ng=19
-Xt5kp_n mid_n mid_p vdd_pa vdd_pa sg13_lv_pmos w=194u l=0.13u ng=39
-
+* half n
+XT1CN in_n bias1_n cap_cmim w=24u l=24u
+XT1RN mid1_n bias1_n vss rppd w=0.5u l=30u b=0
+XT1DN bias1_n vss vss rppd w=0.5u l=270u b=0
+XT1NN mid1_n bias1_n vss vss sg13_lv_nmos w=56u l=0.13u ng=14
+XT1PN mid1_n bias1_n rail rail sg13_lv_pmos w=64u l=0.13u ng=16
+XT2NN mid2_n mid1_n vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XT2PN mid2_n mid1_n rail rail sg13_lv_pmos w=125u l=0.13u ng=25
+XT3NN mid3_n mid2_n vss vss sg13_lv_nmos w=110u l=0.13u ng=22
+XT3PN mid3_n mid2_n rail rail sg13_lv_pmos w=275u l=0.13u ng=55
+XT4NN mid4_n mid3_n vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+XT4PN mid4_n mid3_n rail rail sg13_lv_pmos w=600u l=0.13u ng=120
+XT5NN out_n mid4_n vss vss sg13_lv_nmos w=500u l=0.13u ng=100
+XT5PN out_n mid4_n rail rail sg13_lv_pmos w=1000u l=0.13u ng=200
 .ends drv_taper

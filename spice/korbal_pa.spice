@@ -2,9 +2,6 @@
 .include drv_input.spice
 .include drv_taper.spice
 .include drv_final.spice
-.include drv_gate.spice
-.include drv_control.spice
-.include drv_rail.spice
 .include switch_pair.spice
 .include casc_bias.spice
 .include cap_bank.spice
@@ -24,14 +21,9 @@ rret vss_pa vss 0.02
 rdrv_supply vdd_pa drv_supply 0.02
 
 * driver chain
-* The taper, drv_gate and drv_control sit on the gated ground vgnd and drv_final's nmos on
-* vgnd_final; drv_rail opens both in power-down.
 xinput rf_p rf_n in_p in_n en vdd drv_supply vss drv_input
-xtaper in_p in_n mid_p mid_n low_p low_n drv_supply vgnd vss drv_taper
-xgate mid_p mid_n pgate_p ngate_p pgate_n ngate_n gate_p gate_n run_p run_n shut drv_supply vgnd vss drv_gate
-xfinal pgate_p ngate_p pgate_n ngate_n final_p final_n drv_supply vgnd_final vss_pa drv_final
-xcontrol en low_p low_n run_p run_n shut drv_supply vgnd vss drv_control
-xrail en vdd drv_supply vgnd vgnd_final vss_pa vss drv_rail
+xtaper in_p in_n taper_p taper_n rail en vdd drv_supply vss_pa drv_taper
+xfinal taper_p taper_n final_p final_n rail en vdd vss_pa drv_final
 
 * switch-gate wiring, final driver to the switch pair
 rgate_p final_p gate_p 0.2
