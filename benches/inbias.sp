@@ -1,6 +1,7 @@
 * drv_input bias start-up, self-bias loop margin and small-signal gain
 .include spice/drv_input.spice
 .include spice/drv_taper.spice
+.include spice/drv_final.spice
 .options method=gear reltol=1e-4
 .param period={1/2.44e9}
 
@@ -20,11 +21,12 @@ ven en_drive 0 dc {vdd} pulse(0 {vdd} 5n 100p 100p 1 2)
 ren en_drive en 2k
 
 xin rf_p rf_n stage_p stage_n en vdd vdd_pa 0 drv_input
+* the taper and drv_final running on the rail, each switch gate loaded by its
+* estimated 13 pF
 xtaper stage_p stage_n taper_p taper_n rail en vdd vdd_pa 0 drv_taper
-
-* drv_final input, estimated
-cfinal_p taper_p 0 4p
-cfinal_n taper_n 0 4p
+xfinal taper_p taper_n gate_p gate_n rail en vdd 0 drv_final
+cgate_p gate_p 0 13p
+cgate_n gate_n 0 13p
 
 * loop injection across the feedback resistor and into the stage output
 * A current i across Rf is the Norton form of a series voltage Rf*i, so the loop stays closed
@@ -70,7 +72,7 @@ alter @ishunt[acmag]=1
 ac dec 20 1e4 1e10
 let ix2 = (v(stage_p) - v(xin.gate_n_p))/$rfeed
 let iy2 = 1 - ix2
-let ti = -iy2/ix2
+let ti = iy2/ix2
 let loop = ({$seriesplot}.tv*ti - 1)/({$seriesplot}.tv + ti + 2)
 let loop_mag = abs(loop)
 let loop_ph = 180*cph(loop)/pi
