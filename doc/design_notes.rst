@@ -51,6 +51,10 @@ Gate driver
 
 **When RF stops, a cascode sees more than 5 V at ff_hot.** The gates rest low, but the half whose gate is high when RF stops keeps conducting until the AC-coupled stages relax, and its primary current is then cut abruptly. The rfstart bench reads 5.4 V on a cascode at ff_hot (3.3 V at ss_cold). The turn-off is not soft yet, and the row stays pending.
 
+**With the bond wires, the first-cut driver loses the 2.44 GHz rhythm at the slow corners.** The pa bench at ss_hot and ss_cold (``signoff sim signoff/korbal.toml pa --samples 0``, at commit 3aa3901) reads 6.8 to 11.1 dBm from one 2.5 ns window to the next: the switch gates toggle near 1 GHz and are high together for part of each cycle, and vdd_pa at the pin swings 0.70 to 1.19 V at about 0.7 GHz. measure.py refuses those runs as unsettled, which is correct. At tt the same run gives 16.64 dBm, 281 mW, 57.4% duty and 141 mW in the driver. The chain is seven inverting stages at 0.95 V, and each stage's unequal rise and fall at ss adds to the skew; the driver's current follows the supply, so the bond wire's resonance with the decoupling is sustained.
+
+**A reworked driver (attempt 4 at the slow corners) works at tt and ff_hot only.** It had a DC-coupled taper of five stages with cross-coupled keepers between the halves, its first stage AC coupled and biased from its own last output through 40 kohm so that the mean of that output sits at the first stage's trip point (a duty loop), split-gate predrivers (NAND with run, NOR with shut) ahead of a 4 mm pmos and 2 mm nmos final, an hv soft-discharge nmos per gate, a missing-pulse RF detector per half, a stop latch that waits for the gate's low phase, and an hv nmos footer on the gated ground. On an exploratory chain deck with lumped gate loads (not kept) the gates' duty was 46 to 48% at tt and 48 to 49.5% at ff_hot, and at ss_hot it drifted down to 41% with the gates reaching only 0.87 V; at ss_cold it wandered between 36 and 58%. Keepers of a third of each stage latched at ss_cold and would not start; keepers of a fifth left the halves apart. In the whole PA (pa bench at commit 54a6f27) ff_hot gave 17.20 dBm, 46.1% duty and 266 mW in the driver, the slow corners wandered between 4 and 12.8 dBm, and the operating point at tt did not converge (ngspice: timestep too small), so that commit was reverted. The drawn split-gate drv_final passed DRC, LVS and its duty row (50.8 to 51.6% on the extracted layout) before the revert. What is left: a driver whose stages keep their rise and fall equal at 0.95 V and -40 to 85 C, fewer stages between the input and the final, a predriver sized for the final pmos at ss_hot, and an operating point that converges (for example a defined rest state for the duty loop).
+
 Output power at the slow corners
 --------------------------------
 
