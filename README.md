@@ -23,7 +23,7 @@ korbal is a 2.44 GHz differential class-E power amplifier hard IP in IHP SG13G2 
 
 ## Results
 
-The first cut is simulated as schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model and the calibration logic are not written yet. The main function is met at tt, where the whole circuit at code 16 drives 16.85 dBm into 50 ohm. Output power at the slow corners, PAE, DC power, the comparator's offset and speed, and a cascode's peak when RF stops are still missed. They stand in `signoff/pending` with their reasons, and the attempts are recorded in `doc/design_notes.rst`.
+switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration, and the whole-PA benches simulate the extracted switch pair and bank (drv_final is drawn from the first-cut driver's schematic). The rest is simulated as schematics. The model and the calibration logic are not written yet. With the 1 nH bond wires now in the harness, the pa bench at commit 3aa3901 gives 16.64 dBm at tt (281 mW, 16.0% PAE, 57.4% duty at the switch gates), and the first-cut driver gives no settled output at ss_hot and ss_cold; a reworked driver was tried and reverted (see `doc/design_notes.rst`). The table below is from the last whole run, CI 6d23c9e, of the first cut; it has not been repeated on the present design. What is still missed stands in `signoff/pending` with its reason.
 
 Run CI 6d23c9e is `bash .ci/run` on a clean clone of commit 6d23c9e, 2026-12-23 from 00:13 to 00:34 UTC, on 8 cores with an empty HOME. It ended in SIGNOFF OPEN. A second clean-clone run of commit 3e5ef1d (00:39 to 01:00 UTC, 1280 s) gave the same figures to the printed digit. Every figure comes from the schematics with estimated wire loads (none from the model or an extracted layout).
 
