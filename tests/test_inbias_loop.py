@@ -11,7 +11,6 @@ the two sides of the injection are of one order, so that both injections count.
 import cmath
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -83,7 +82,6 @@ set rfeed = {RF}
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_double_injection_reads_the_known_margin(tmp_path):
     path = tmp_path / "loop.sp"
     path.write_text(deck())
