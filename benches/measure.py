@@ -210,6 +210,21 @@ def cycle_power_db(time, value, start, freq, load):
     return ends, 10 * np.log10(np.maximum(power, floor) / 1e-3)
 
 
+def final_power_dbm(time, value, cycles, freq, load, settled_db, gap):
+    """Fundamental power of the last cycles, refused unless a window gap earlier agrees."""
+    start = last_cycles(time, cycles, freq)
+    earlier = start - round(gap * freq) / freq
+    if earlier < time[0]:
+        raise MeasureError(f"the record is shorter than the settling check's {gap*1e9:.0f} ns")
+    last = abs(harmonic(time, value, start, cycles, freq, 1))
+    before = abs(harmonic(time, value, earlier, cycles, freq, 1))
+    if last <= 0 or before <= 0 or abs(20 * math.log10(last / before)) > settled_db:
+        raise MeasureError(
+            f"output not settled: the last {cycles} cycles and those {gap*1e9:.0f} ns earlier "
+            f"differ by more than {settled_db} dB")
+    return dbm(last ** 2 / (2 * load))
+
+
 def wake_time(time, value, start, freq, load, final_dbm, window_db):
     """Time from start until every later cycle's power lies within window_db of final_dbm."""
     ends, power = cycle_power_db(time, value, start, freq, load)
@@ -435,13 +450,14 @@ def main(argv=None):
     settle.add_argument("--name", default="settle_ns")
 
     wake = commands.add_parser("wake", help="time until output power is within a window of its final value")
-    wake.add_argument("steady")
-    wake.add_argument("wake")
+    wake.add_argument("wake", help="one run from power-down; its last cycles give the final value")
     wake.add_argument("--out", default="v(rf_out)")
     wake.add_argument("--start-ns", type=float, required=True)
     wake.add_argument("--cycles", type=int, default=10)
     wake.add_argument("--load", type=float, default=50.0)
     wake.add_argument("--window-db", type=float, default=1.0)
+    wake.add_argument("--settled-db", type=float, default=0.05)
+    wake.add_argument("--gap-ns", type=float, default=20.0, help="distance of the settling check's window")
 
     sleep = commands.add_parser("sleep", help="mean current drawn from the supplies")
     sleep.add_argument("file")
@@ -490,13 +506,11 @@ def main(argv=None):
                                   args.tol_mv * 1e-3)
             emit({args.name: round(seconds * 1e9, 2)})
         elif args.command == "wake":
-            steady = read_table(args.steady)
-            time = column(steady, "time")
-            start = last_cycles(time, args.cycles, args.freq)
-            amplitude = abs(harmonic(time, column(steady, args.out), start, args.cycles, args.freq, 1))
-            final = dbm(amplitude ** 2 / (2 * args.load))
             run = read_table(args.wake)
-            seconds = wake_time(column(run, "time"), column(run, args.out), args.start_ns * 1e-9,
+            time, v_out = column(run, "time"), column(run, args.out)
+            final = final_power_dbm(time, v_out, args.cycles, args.freq, args.load,
+                                    args.settled_db, args.gap_ns * 1e-9)
+            seconds = wake_time(time, v_out, args.start_ns * 1e-9,
                                 args.freq, args.load, final, args.window_db)
             emit({"final_dbm": round(final, 2), "wake_ns": round(seconds * 1e9, 2)})
         elif args.command == "sleep":

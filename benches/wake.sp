@@ -1,26 +1,23 @@
 * korbal wake: output power after en rises from power-down, code held at 16
+* One run: en rises at 10 ns, and the last ten cycles give the final power once a
+* window 20 ns earlier agrees within 0.05 dB (benches/measure.py wake). 250 ns after en
+* leaves 50 ns beyond the 200 ns limit for that check.
 .include spice/korbal_pa.spice
 .include benches/harness.spice
 
-* estart 1 holds en high from the operating point; 0 wakes at 10 ns
-.param estart=1
-ven en_src 0 pwl(0 {vdd*estart} 10n {vdd*estart} 10.1n {vdd})
+ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 vsample sample_src 0 0
 vswap swap_src 0 0
 vclk clk_src 0 0
 
 .save v(rf_out)
+.tran 1p 260n 0 2p
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1p 120n 100n 2p
-wrdata steady.txt v(rf_out)
-destroy all
-alterparam estart=0
-reset
-tran 1p 310n 0 2p
+run
 wrdata wake.txt v(rf_out)
 .endc
 .end

@@ -208,28 +208,40 @@ def test_settle_still_moving_fails(tmp_path, capsys):
     assert measure.main(["settle", str(path), "--start-ns", "5"]) == 1
 
 
-def wake_tables(tmp_path, final=2.0, ramp=50e-9):
+def wake_table(tmp_path, final=2.0, ramp=50e-9, stop=260e-9):
     w = 2 * math.pi * F0
-    t = uneven_time(200e-9, step=8e-12)
+    t = uneven_time(stop, step=8e-12)
     envelope = final * np.clip((t - 10e-9) / ramp, 0, 1)
-    wake = write_table(tmp_path / "wake.txt", {"time": t, "v(rf_out)": envelope * np.cos(w * t)})
-    ts = uneven_time(6e-9)
-    steady = write_table(tmp_path / "steady.txt", {"time": ts, "v(rf_out)": final * np.cos(w * ts)})
-    return steady, wake
+    return write_table(tmp_path / "wake.txt", {"time": t, "v(rf_out)": envelope * np.cos(w * t)})
 
 
 def test_wake_known_answer(tmp_path, capsys):
-    steady, wake = wake_tables(tmp_path)
-    code, f = run(capsys, ["wake", str(steady), str(wake), "--start-ns", "10"])
+    code, f = run(capsys, ["wake", str(wake_table(tmp_path)), "--start-ns", "10"])
     assert code == 0
     assert f["final_dbm"] == pytest.approx(16.02, abs=0.02)
     # within 1 dB once the amplitude passes 10^(-1/20) of final
     assert f["wake_ns"] == pytest.approx(50 * 10 ** (-1 / 20), abs=1.0)
 
 
-def test_wake_needs_the_final_value(tmp_path, capsys):
-    steady, wake = wake_tables(tmp_path, ramp=500e-9)
-    assert measure.main(["wake", str(steady), str(wake), "--start-ns", "10"]) == 1
+def test_wake_counts_from_the_start(tmp_path, capsys):
+    path = wake_table(tmp_path)
+    _, f = run(capsys, ["wake", str(path), "--start-ns", "5"])
+    assert f["wake_ns"] == pytest.approx(5 + 50 * 10 ** (-1 / 20), abs=1.0)
+
+
+def test_wake_still_rising_at_the_end_fails(tmp_path, capsys):
+    # the envelope still grows over the settling check's 20 ns, so there is no final value
+    path = wake_table(tmp_path, ramp=500e-9)
+    assert measure.main(["wake", str(path), "--start-ns", "10"]) == 1
+
+
+def test_wake_record_shorter_than_the_check_fails(tmp_path, capsys):
+    path = wake_table(tmp_path, ramp=1e-9, stop=15e-9)
+    assert measure.main(["wake", str(path), "--start-ns", "10"]) == 1
+
+
+def test_wake_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["wake", str(tmp_path / "none.txt"), "--start-ns", "10"]) == 1
 
 
 # sleep
