@@ -131,18 +131,18 @@ The first cut was read as netlists and waveforms, its sign-off run was repeated 
    * - DR-13
      - At ff_hot, code 16, en falls while RF runs. Both switch gates are briefly high together and are then cut, and a cascode sees 4.95 V.
      - serious
-     - A sequenced shutdown. The driver stops each half only while its gate is low, so the last cut is a normal one, the cascode gates are held for about 10 ns after en falls and then ramp to vss, and the driver's rail opens after both gates are held low.
-     - rfstart, en falling with RF running, at ff_hot and ss_cold (rows of the project's own on its lv and hv peaks); chain, power-down with RF running, at ff_hot (rows chain_stress_lv and chain_stress_hv)
+     - Not built yet in the product. The fix is a sequenced shutdown: the driver stops each half only while its gate is low, so the last cut is a normal one, the cascode gates are held for about 10 ns after en falls and then ramp to vss, and the driver's rail opens after both gates are held low. A reworked driver with this sequence (commit 54a6f27) was reverted because its duty cycle wandered at the slow corners; the cascode gates' hold of about 10 ns after en falls is in casc_bias.
+     - chain, power-down with RF running, at ff_hot (rows chain_stress_lv and chain_stress_hv, both run; chain_stress_lv pending); the rfstart case of en falling with RF running is listed in ``signoff/pending`` (case_rfstart_extended, case_soft_shutdown) until the shutdown is built
    * - DR-14
      - When RF stops with en high, the gate that stayed high is cut off abruptly and a cascode sees 5.44 V at ff_hot.
      - serious
-     - Without RF the driver takes the switch gates low through a soft path, never at full rate.
-     - rfstart with RF stopping at two phases of the cycle (rows of the project's own)
+     - Not built yet. Without RF the driver is to take the switch gates low through a soft path, never at full rate.
+     - rfstart at ff_hot (row rf_start_stack_hv, pending at 5.44 V); the cases of RF stopping at two phases of the cycle are listed in ``signoff/pending`` (case_rfstart_extended)
    * - DR-15
      - The first taper stage's pull-down, which made the gates rest low without RF, skewed the duty cycle and cost 3.5 dB at ss_cold.
      - serious
-     - A rest state that does not bias the RF path, and the duty cycle at the switch gates held at 50 +- 3%.
-     - pa (printed duty_pct), drv_final's own row final_duty, rfstart (row rf_absent_gates_low)
+     - Not built yet: the pull-down is still in the product. The fix is a rest state that does not bias the RF path, with the duty cycle at the switch gates held at 50 +- 3%; attempt 5 in the design notes shows that the DC-coupled taper skews at ss_hot even with an ideal supply.
+     - pa (printed duty_pct), drv_final's own row final_duty, rfstart (row rf_absent_gates_low, pending at ff_hot)
    * - DR-16
      - The driver took about 160 mW, 2.5 times the C x V^2 x f of its final load, so DC power was 287 mW at tt.
      - serious
@@ -161,8 +161,8 @@ The first cut was read as netlists and waveforms, its sign-off run was repeated 
    * - DR-19
      - The pa settling guard compared windows 4.1 ns apart and passed a run still drifting by 0.03 dB in 10 ns.
      - moderate
-     - The guard compares the last ten cycles with ten cycles 20 ns earlier.
-     - the measurement's tests (test_pa_settling_window_is_twenty_ns_back) and pa at every corner
+     - The guard compares the last ten cycles with ten cycles 20 ns earlier, in pa and in wake, whose final power now comes from its own run.
+     - the measurement's tests (test_pa_settling_window_is_twenty_ns_back, test_wake_still_rising_at_the_end_fails) and pa and wake at every corner
    * - DR-20
      - The loop-gain formula in inbias had the wrong sign on its current-injection term.
      - moderate
@@ -214,13 +214,13 @@ Review of the revised plan
    * - DR-27
      - With a gate held high after RF stops, the primary current ramps towards 0.35 A, and turning it off within one RF period adds 1.8 to 2.7 V to the drain.
      - serious
-     - drv_final has a shutdown input that turns its pmos off and discharges the switch gate through a sized nmos over at least 0.5 ns, and en falling is gated on an RF falling edge.
-     - rfstart at ff_hot with the gate held high after RF stops (rows of the project's own)
+     - Not built yet. drv_final is to get a shutdown input that turns its pmos off and discharges the switch gate through a sized nmos over at least 0.5 ns, with en falling gated on an RF falling edge.
+     - listed in ``signoff/pending`` (case_soft_shutdown, case_rfstart_extended) until drv_final has the input
    * - DR-28
      - An sg13_lv pmos rail header with its gate at vdd is forward-biased by 20 mV at vdd 1.08 V with vdd_pa 1.1 V and leaks 13 to 150 uA at ff and 85 C.
      - serious
-     - A rail device that is reverse-biased at every supply combination.
-     - sleep at that crossing, a row of the project's own
+     - Not built yet: the rail device is still the sg13_lv pmos header. The fix is a rail device that is reverse-biased at every supply combination; by analysis (not yet simulated), an sg13_hv nmos footer alone is not enough while the switch-gate hold-downs sit on the real vss, because the final pmos would then leak into them with its gate and source both near vdd_pa.
+     - ``make crossings`` runs sleep at ff_hot with vdd 1.08 V and vdd_pa 1.1 V (corner ff_hot_cross, recorded in ``doc/crossings.rst``); the row of the project's own comes with the fix and is listed in ``signoff/pending`` (case_rail_reverse_bias)
    * - DR-29
      - The extended transients came to 215 to 250 CPU minutes at the first cut's rate.
      - moderate
