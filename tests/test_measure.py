@@ -271,13 +271,18 @@ xdut a b gate casc 0 pair
 """
 
 
-def write_raw(path, nodes):
+def raw_header(nodes, body_word):
     names = ["time"] + list(nodes)
     points = len(nodes[names[1]])
     lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     lines += [f"\t{i}\t{'time' if n == 'time' else f'v({n})'}\tvoltage" for i, n in enumerate(names)]
-    lines.append("Values:")
+    lines.append(body_word)
+    return names, points, lines
+
+
+def write_raw(path, nodes):
+    names, points, lines = raw_header(nodes, "Values:")
     for p in range(points):
         lines.append(f" {p}\t{p * 1e-12:.6e}")
         lines += [f"\t{nodes[n][p]:.6e}" for n in names[1:]]
@@ -286,12 +291,7 @@ def write_raw(path, nodes):
 
 
 def write_binary_raw(path, nodes):
-    names = ["time"] + list(nodes)
-    points = len(nodes[names[1]])
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{i}\t{'time' if n == 'time' else f'v({n})'}\tvoltage" for i, n in enumerate(names)]
-    lines.append("Binary:")
+    names, points, lines = raw_header(nodes, "Binary:")
     columns = [np.arange(points) * 1e-12] + [np.asarray(nodes[n], dtype=float) for n in names[1:]]
     body = np.column_stack(columns).astype("<f8").tobytes()
     path.write_bytes(("\n".join(lines) + "\n").encode() + body)
@@ -309,27 +309,17 @@ def peak_nodes(first_worse):
 
 
 @pytest.mark.parametrize("first_worse", [True, False])
-def test_peaks_worst_in_either_order(tmp_path, capsys, first_worse):
+@pytest.mark.parametrize("writer", [write_raw, write_binary_raw], ids=["ascii", "binary"])
+def test_peaks_worst_in_either_order(tmp_path, capsys, first_worse, writer):
     net = tmp_path / "run.sp"
     net.write_text(NETLIST)
-    raw = write_raw(tmp_path / "run.raw", peak_nodes(first_worse))
+    raw = writer(tmp_path / "run.raw", peak_nodes(first_worse))
     code, f = run(capsys, ["peaks", str(raw), str(net)])
     assert code == 0
     # hv: drain 3.1 V over source 0.6 V is 2.5 V, but gate-drain is 3.1 - 1.1 = 2.0 V
     assert f["hv_peak_v"] == pytest.approx(2.5, abs=1e-3)
     # lv: gate 1.0 V over a drain at 0.0 V, against Vds 0.6 V
     assert f["lv_peak_v"] == pytest.approx(1.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("first_worse", [True, False])
-def test_peaks_from_a_binary_raw(tmp_path, capsys, first_worse):
-    net = tmp_path / "run.sp"
-    net.write_text(NETLIST)
-    raw = write_binary_raw(tmp_path / "run.raw", peak_nodes(first_worse))
-    code, f = run(capsys, ["peaks", str(raw), str(net)])
-    assert code == 0
-    assert f["hv_peak_v"] == pytest.approx(2.5, abs=1e-9)
-    assert f["lv_peak_v"] == pytest.approx(1.0, abs=1e-9)
 
 
 def test_peaks_truncated_binary_raw_fails(tmp_path, capsys):
