@@ -55,7 +55,7 @@ Gate driver
 
 **A reworked driver (attempt 4 at the slow corners) works at tt and ff_hot only.** It had a DC-coupled taper of five stages with cross-coupled keepers between the halves, its first stage AC coupled and biased from its own last output through 40 kohm so that the mean of that output sits at the first stage's trip point (a duty loop), split-gate predrivers (NAND with run, NOR with shut) ahead of a 4 mm pmos and 2 mm nmos final, an hv soft-discharge nmos per gate, a missing-pulse RF detector per half, a stop latch that waits for the gate's low phase, and an hv nmos footer on the gated ground. On an exploratory chain deck with lumped gate loads (not kept) the gates' duty was 46 to 48% at tt and 48 to 49.5% at ff_hot, and at ss_hot it drifted down to 41% with the gates reaching only 0.87 V; at ss_cold it wandered between 36 and 58%. Keepers of a third of each stage latched at ss_cold and would not start; keepers of a fifth left the halves apart. In the whole PA (pa bench at commit 54a6f27) ff_hot gave 17.20 dBm, 46.1% duty and 266 mW in the driver, the slow corners wandered between 4 and 12.8 dBm, and the operating point at tt did not converge (ngspice: timestep too small), so that commit was reverted. The drawn split-gate drv_final passed DRC, LVS and its duty row (50.8 to 51.6% on the extracted layout) before the revert. What is left: a driver whose stages keep their rise and fall equal at 0.95 V and -40 to 85 C, fewer stages between the input and the final, a predriver sized for the final pmos at ss_hot, and an operating point that converges (for example a defined rest state for the duty loop).
 
-**With an ideal supply the first-cut driver still fails at ss_hot (attempt 5 at the slow corners).** To separate the driver from the bond wires, the pa deck of commit 4997c56 was rerun at ss_hot for 40 to 60 ns from the operating point with the bond wires shorted (1 pH) and every driver node saved (exploratory runs, not kept). The supply then stays at 0.90 to 0.92 V on the rail, yet the switch gates still leave the 2.44 GHz rhythm: gate_p sits high for most of each cycle from about 12 ns on, and gate_n stays low from 10 to 20 ns and then recovers only slowly. The drv_input outputs and the first taper stage swing rail to rail with duty cycles of 0.47 to 0.55 at every time; the skew grows along the DC-coupled stages (0.53 at mid2 to 0.60 at mid4 of the p half at 50 ns) and the fifth stage's output no longer reaches the rail in a half period, so the final stage slices a partial swing. Five variants were tried on the same deck: the last two taper stages 1.5 times wider (worse: gate_p held high from 12 ns on), the third to fifth stages 1.5 times wider (worse), the fifth stage's pmos 2.5 times its nmos like the others (no better), the first taper stage given the same pmos-to-nmos ratio as the second with its rest offset cut from about 45 to about 16 mV (the p half toggles at 40 to 90% duty, but the n half's gate stays low), and that change with half the boost cmim (the same). So neither the taper's strength nor the final load is the cause; the DC-coupled taper's duty cycle is set by the trip points of seven stages and the slow rest-offset bias, and at 0.95 V and 85 C it has no restoring force. A driver whose duty cycle is restored near the switch gates (AC-coupled, self-biased final inputs, or a duty-cycle loop from the switch gates) with a rest state that does not rely on a bias offset is the fix that remains; it is not built yet, so main_corners, pout, pae and pdc stay pending.
+**With an ideal supply the first-cut driver still fails at ss_hot (attempt 5 at the slow corners).** To separate the driver from the bond wires, the pa deck of commit 4997c56 was rerun at ss_hot from the operating point with the bond wires shorted (1 pH) and every driver node saved (exploratory runs, not kept). The rail then stays at 0.88 to 0.92 V, yet the switch gates leave the 2.44 GHz rhythm: gate_p sits high from about 12 ns and gate_n stays low until about 20 ns. In a run of 150 ns the output recovers only slowly, to 14.1 dBm at 140 ns, with both switch gates swinging between 0.48 and 0.92 V, so neither switch turns fully off. The drv_input outputs and the first taper stage swing rail to rail with duty cycles of 0.47 to 0.55; the skew grows along the DC-coupled stages (0.53 at mid2 to 0.60 at mid4 of the p half at 50 ns), and the fifth stage's output no longer reaches the rail in a half period, so the final stage slices a partial swing. Six variants were run for 40 ns on the same deck, and none kept the rhythm: the last two taper stages 1.5 times wider (gate_p held high from 12 ns), the third to fifth stages 1.5 times wider (the same), the fifth stage's pmos 2.5 times its nmos like the others (no better), the first taper stage with the second stage's pmos-to-nmos ratio and its rest offset cut from about 45 to about 16 mV (the p half toggles at 40 to 90% duty but gate_n stays low), that change with half the boost cmim (the same), and a taper of three stages stepping by four (both gates held apart from 8 to 30 ns). So neither the taper's strength nor the final load is the cause: the DC-coupled taper's duty cycle is set by the trip points of seven stages and by the slowly moving input and rest biases, and at 0.95 V and 85 C nothing restores it. A driver whose duty cycle is restored next to the switch gates (AC-coupled, self-biased final inputs, or a duty-cycle loop from the switch gates) with a rest state that does not rely on a bias offset is the fix that remains. It is not built, so main_corners, pout, pae and pdc stay pending.
 
 Output power at the slow corners
 --------------------------------
