@@ -1,0 +1,153 @@
+Crossings
+=========
+
+The specification's ranges allow corners that the locked four do not hold: the slow process at -40 C with both supplies at their maxima, the fast process at 85 C with both supplies at their minima, vdd at 1.08 V with vdd_pa at 1.1 V on the fast process at 85 C, and the passives' corners against the transistors' (res, cap and hbt wcs with ff, bcs with ss). ``make crossings`` runs each block's shortest bench once at those corners, outside CI; its configuration is ``design/crossings.toml``, which adds the six corners below to ``signoff/korbal.toml``.
+
+Run crossings-9ea3b1d is ``make crossings`` on the design of commit 9ea3b1d (switch_pair, cap_bank and drv_final from their extracted layouts, the rest from schematics), 2026-12-23 from about 17:06 to 17:47 UTC on 8 cores, without mismatch samples. The make target exits non-zero because rows miss; every figure below is from that run's ``build/crossings`` (its ``spec/table.md`` and the bench lines it printed).
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - vdd
+     - vdd_pa
+     - res, cap, hbt
+   * - ss_cold_max
+     - ss
+     - -40 C
+     - 1.32 V
+     - 1.1 V
+     - wcs
+   * - ff_hot_min
+     - ff
+     - 85 C
+     - 1.08 V
+     - 0.95 V
+     - bcs
+   * - ff_hot_cross
+     - ff
+     - 85 C
+     - 1.08 V
+     - 1.1 V
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 85 C
+     - 1.32 V
+     - 1.1 V
+     - wcs
+   * - ss_hot_bcs
+     - ss
+     - 85 C
+     - 1.08 V
+     - 0.95 V
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - -40 C
+     - 1.08 V
+     - 0.95 V
+     - bcs
+
+Results
+-------
+
+.. list-table:: Rows at the crossings (run crossings-9ea3b1d)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Range over the six corners
+     - Status
+   * - pout (pa)
+     - at least 16 dBm
+     - 15.90 dBm
+     - ff_hot_min
+     - 15.90 to 17.83 dBm where settled; ss_hot_bcs and ss_cold_bcs gave no settled output
+     - missed
+   * - pae (pa)
+     - at least 25%
+     - 14.42%
+     - ff_hot_wcs
+     - 14.42 to 17.34% where settled
+     - missed
+   * - pdc (pa)
+     - at most 200 mW (judged at tt; printed here)
+     - 388.31 mW
+     - ff_hot_wcs
+     - 250.75 to 388.31 mW where settled
+     - over 200 mW everywhere
+   * - stress_lv
+     - at most 1.32 V
+     - 1.291 V
+     - ss_cold_max, code 0
+     - 1.054 to 1.291 V
+     - met
+   * - stress_hv
+     - at most 3.63 V
+     - 3.228 V
+     - ss_cold_bcs, code 0
+     - 1.88 to 3.228 V
+     - met
+   * - sleep
+     - at most 5 uA
+     - 47.101 uA
+     - ff_hot_cross
+     - 0.001 to 47.101 uA (2.689 uA at ff_hot_min, 1.336 uA at ff_hot_wcs)
+     - missed at ff_hot_cross
+   * - startup
+     - at most 100 ns
+     - 52.87 ns
+     - ff_hot_wcs
+     - 31.15 to 52.87 ns
+     - met
+   * - stability
+     - at least 45 deg
+     - 84.89 deg
+     - ss_cold_max
+     - 84.89 to 88.18 deg
+     - met
+   * - comparator_decision
+     - at most 2 ns
+     - 1.924 ns
+     - ss_cold_bcs
+     - 0.791 to 1.924 ns
+     - met
+   * - comparator_polarity
+     - at least 1
+     - 1
+     - every corner
+     - 1
+     - met
+   * - stack_on_resistance
+     - at most 1.3 ohm
+     - 1.140 ohm
+     - ss_hot_bcs
+     - 0.603 to 1.140 ohm
+     - met
+   * - bank_range
+     - at least 15%
+     - 15.21%
+     - ss_hot_bcs
+     - 15.21 to 19.58%
+     - met
+   * - stack_even_mode_floor
+     - at least 2.2 pF
+     - 2.354 pF
+     - ff_hot_cross
+     - 2.354 to 2.403 pF
+     - met
+
+The pa bench's printed figures where it settled: ss_cold_max 17.83 dBm, 344.4 mW, 55.5% duty, 165 mW in the driver; ff_hot_min 15.90 dBm, 250.8 mW, 56.0% duty; ff_hot_cross 17.41 dBm, 345.3 mW, 54.3% duty; ff_hot_wcs 17.56 dBm, 388.3 mW, 54.7% duty. At ss_hot_bcs and ss_cold_bcs, measure.py refused the run because the last ten cycles and those 20 ns earlier differ by more than 0.05 dB, as at the locked ss_hot and ss_cold corners.
+
+What the crossings show
+-----------------------
+
+- **Sleep at vdd 1.08 V with vdd_pa 1.1 V: 47.1 uA against 5 uA.** This is DR-28 as the review predicted: the driver rail's sg13_lv pmos header has its gate at vdd in power-down, 20 mV below its source, and leaks. It is not mended; the rail device is listed in ``signoff/pending`` (case_rail_reverse_bias), with the crossing as its own entry.
+- **Output power at ff_hot_min: 15.90 dBm.** With vdd_pa at its minimum the fast process gives 0.1 dB less than the limit. The slow-corner work on the driver and the stack (design notes, output power at the slow corners) applies here too; it is listed in ``signoff/pending``.
+- **No settled output at ss_hot_bcs and ss_cold_bcs**, the same failure as at the locked slow corners (the driver's duty cycle, design notes, attempt 5); listed in ``signoff/pending``.
+- Every stress, start-up, stability, comparator and stack row holds at all six crossings. The largest hv stress, 3.228 V, is at ss_cold_bcs, where the smaller bcs drain capacitance lets the drains swing further.
