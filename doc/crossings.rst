@@ -151,3 +151,29 @@ What the crossings show
 - **Output power at ff_hot_min: 15.90 dBm.** With vdd_pa at its minimum the fast process gives 0.1 dB less than the limit. The slow-corner work on the driver and the stack (design notes, output power at the slow corners) applies here too; it is listed in ``signoff/pending``.
 - **No settled output at ss_hot_bcs and ss_cold_bcs**, the same failure as at the locked slow corners (the driver's duty cycle, design notes, attempt 5); listed in ``signoff/pending``.
 - Every stress, start-up, stability, comparator and stack row holds at all six crossings. The largest hv stress, 3.228 V, is at ss_cold_bcs, where the smaller bcs drain capacitance lets the drains swing further.
+
+Comparator offset at the slow and fast corners
+----------------------------------------------
+
+``make mismatch`` runs the strongarm bench with its ten fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI. Run mismatch-07d889c is that target on the design of commit 07d889c (the comparator, sample-and-hold and detector are unchanged since commit 163c36b), 2026-12-23 from 17:52 to 18:04 UTC.
+
+.. list-table:: Comparator offset over ten samples (run mismatch-07d889c)
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma
+     - Offset range
+     - Decision at 1 mV (nominal run)
+     - Polarity
+   * - ss_cold
+     - 1.14 mV
+     - -1.953 to 1.219 mV
+     - 1.959 ns
+     - right in every sample
+   * - ff_hot
+     - 2.40 mV
+     - -4.189 to 2.614 mV
+     - 0.789 ns
+     - right in every sample
+
+Both miss the project's own limit of 0.7 mV, as the typical corner does in CI (comparator_offset, pending after three recorded attempts; see the design notes, calibration sense path). The swap cancels the offset in the logic's two decisions, so the verdict's polarity holds in every sample.
