@@ -155,9 +155,9 @@ What the crossings show
 Comparator offset at the slow and fast corners
 ----------------------------------------------
 
-``make mismatch`` runs the strongarm bench with its ten fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI. Run mismatch-07d889c is that target on the design of commit 07d889c (the comparator, sample-and-hold and detector are unchanged since commit 163c36b), 2026-12-23 from 17:52 to 18:04 UTC.
+``make mismatch`` runs the strongarm bench with its ten fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI. Run mismatch-ae0c109 is that target on the design of commit ae0c109 (the comparator, sample-and-hold and detector are unchanged since commit 163c36b), 2026-12-23 from 17:52 to 18:04 UTC.
 
-.. list-table:: Comparator offset over ten samples (run mismatch-07d889c)
+.. list-table:: Comparator offset over ten samples (run mismatch-ae0c109)
    :header-rows: 1
 
    * - Corner
