@@ -112,6 +112,6 @@ Benches
 
 **The enabled operating point is not the steady state.** The boosted cascode gates take about 100 ns to settle from the operating point, and a 14 ns pa run read about 0.5 dB high at ss_hot. The pa, stress and wake benches now run 100 ns before they measure, and ``benches/measure.py`` refuses a pa window whose power differs from the window before it by more than 0.05 dB.
 
-**The wake bench took more than its 20 minutes at tt.** It ran a 120 ns steady run for the final power and then a 310 ns wake run, 430 ns of the whole PA with the bond wires, which did not finish within the bench's 20-minute time-out at tt in the last CI run whose report was read (before commit 3aa3901). The bench is now one run of 260 ns from power-down with en rising at 10 ns, and ``benches/measure.py wake`` takes the final power from that run's last ten cycles, refusing it unless a window 20 ns earlier agrees within 0.05 dB (DR-19). In a whole run signoff was seen to start the runs in the order of the rows that need them, so the chain rows, the longest run, come first among the project's own rows in ``signoff/korbal.toml``.
+**The wake bench took more than its 20 minutes at tt.** It ran a 120 ns steady run for the final power and then a 310 ns wake run, 430 ns of the whole PA with the bond wires, which did not finish within the bench's 20-minute time-out at tt in the last CI run whose report was read (before commit 3aa3901). The bench is now one run of 240 ns from power-down with en rising at 10 ns and steps of at most 4 ps, and ``benches/measure.py wake`` takes the final power from that run's last ten cycles, refusing it unless a window 20 ns earlier agrees within 0.05 dB (DR-19). In a whole run signoff was seen to start the runs in the order of the rows that need them, so the chain rows, the longest run, come first among the project's own rows in ``signoff/korbal.toml``.
 
 **ngspice printed two points at one breakpoint.** With eight digits, two time points of one mismatch sample printed equal, and the measurement refused the file, so the second-harmonic row lost a sample. The decks now print twelve digits, and the measurement keeps the later of two equal times while still refusing time that goes backwards.
