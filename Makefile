@@ -12,10 +12,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, the drawn blocks first
-CONFIGS = signoff/switch_pair.toml signoff/cap_bank.toml signoff/drv_final.toml $(CONFIG)
+# every configuration in signoff/: the drawn blocks' own runs are short and mostly single-threaded,
+# so they run beside the whole PA's, each into its own log, which is printed when all have ended
+BLOCKS = switch_pair cap_bank drv_final
 signoff: extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; for block in $(BLOCKS); do \
+	  (signoff run signoff/$$block.toml > build/logs/$$block.log 2>&1; echo $$? > build/logs/$$block.rc) & \
+	done; \
+	status=0; signoff run $(CONFIG) || status=1; wait; \
+	for block in $(BLOCKS); do \
+	  echo "== signoff/$$block.toml"; cat build/logs/$$block.log; \
+	  [ "$$(cat build/logs/$$block.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # pa at the typical corner, printing its figures
