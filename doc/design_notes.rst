@@ -60,7 +60,7 @@ Gate driver
 Output power at the slow corners
 --------------------------------
 
-Output power at ss_hot and ss_cold is the design's principal risk, and three attempts are recorded so far. All are schematic runs with estimated wire loads at code 16.
+Output power at ss_hot and ss_cold is the design's principal risk. The three attempts on the power stage are in the table below (schematic runs with estimated wire loads at code 16); the fourth and fifth, on the driver, are under Gate driver above. In run W-080f56e (the whole sign-off run of the working tree of commit 080f56e, with switch_pair, cap_bank and drv_final extracted and the 1 nH bond wires) the stack bench gives 1.138 ohm per half at ss_hot and 2.98 to 3.05 pF per drain at code 16, and the pa bench gives 16.66 dBm at tt and 17.45 dBm at ff_hot but no settled output at ss_hot and ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,11 @@ Output power at ss_hot and ss_cold is the design's principal risk, and three att
      - block bench with ideal 0.5 ohm drive; whole PA from the pa bench
 
 The stack's loss resistance at ss_hot is 1.46 ohm per half in attempt 2 (2.01 ohm in attempt 3), and the drains carry about 2.9 pF per half at code 16, against 1.3 pF in the plan. The whole PA falls short of the block bench mainly through the driver's edges and duty cycle at the slow corners. ``design/sizing.py --cout-pf 1.0 1.5 1.84 2.2`` shows why the drains swing so little. With the lumped balun, a class-E match needs 1.30 pF per drain at a 1.0 pF output cmim and only 0.15 pF at the 1.84 pF that the block bench found best, so with 2.9 pF on each drain no output cmim gives a class-E load. The drains then peak at 2.3 to 2.9 V instead of about 3.6 times vdd_pa, and the balun circulates current to resonate out the excess. Less drain capacitance for the same loss resistance is therefore worth more than any other change. The next levers are a cascode-gate restore that clamps (an nmos gated by its own half's drain gave 0.25 dB more at ss_hot in a block bench), and a rest state for the driver that leaves its trip points free for duty cycle.
+
+Supplies and shutdown
+---------------------
+
+**The vdd_pa pin rings to 1.62 V after power-down.** In run W-080f56e the chain bench at ff_hot reads 1.622 V on an lv pmos of the comparator, which sits across vdd_pa. Reading the run's raw file shows that the pin itself peaks at 1.622 V 45.6 ns after en falls, and falls to 0.70 V at other moments of the run. The PA draws about 0.3 A through the 1 nH bond wire; when that current stops within a few nanoseconds, the wire's current charges the decoupling, and a step of 0.3 A into sqrt(1 nH / 400 pF), about 1.6 ohm, is about 0.5 V on top of 1.1 V (by analysis). Every lv device across vdd_pa then sees more than 1.32 V. The cure is the sequenced shutdown that the review asked for (DR-13, DR-27): the driver keeps switching while the cascode gates ramp the stage's current down over much longer than the supply's resonance period (about 4 ns), and only then stops. It is not built; chain_stress_lv stays pending.
 
 Calibration sense path
 ----------------------
