@@ -1,7 +1,7 @@
 korbal datasheet
 ================
 
-korbal is a 2.44 GHz differential class-E power amplifier for IHP SG13G2. It takes a differential 0 dBm drive, delivers its output single-ended into 50 ohm through a 1:1 transformer balun, and tunes its own output tank with a 5-bit capacitor bank each time it starts. This page describes the first cut, simulated as schematics with estimated wire loads. The balun is a lumped model (2.7 nH windings, k 0.7, Q 11.6) and is not part of the drawn core.
+korbal is a 2.44 GHz differential class-E power amplifier for IHP SG13G2. It takes a differential 0 dBm drive, delivers its output single-ended into 50 ohm through a 1:1 transformer balun, and tunes its own output tank with a 5-bit capacitor bank each time it starts. This page describes the present design: the drawn switch_pair, cap_bank and drv_final simulated from their extracted netlists, the other blocks as schematics with estimated wire loads, and both supplies fed through bond wires of 1 nH and 0.1 ohm. It does not yet meet its specification: at ss_hot and ss_cold the output does not settle, and PAE and DC power miss at every corner. The balun is a lumped model (2.7 nH windings, k 0.7, Q 11.6) and is not part of the drawn core.
 
 Pins
 ----
@@ -55,14 +55,14 @@ Operation
 
 With en high, the input stage self-biases within about 40 ns, the gated driver rail comes up within about 20 ns, and the boosted cascode gates settle with the divider's time constant. Each half's final driver swings its switch gate between 0 and the rail and, through a boost cmim, lifts its cascode gate about 0.7 V while the half conducts. The balun combines the halves, and its output cmim sets the load that the drains see.
 
-The bank adds capacitance across the drains in binary steps. Code 16 sits at the mean of the corners, and the bank spans about 15 to 21% of the drain capacitance either way, which meets the specification's 15% but not the 25% that the plan asked for.
+The bank adds capacitance across the drains in binary steps. Code 16 sits at the mean of the corners, and the bank's smaller step from code 16 spans 16.4 to 18.9% of the drain capacitance at code 16 over the locked corners (stack bench, run CI 960296f), which meets the specification's 15% but not the 25% that the plan asked for.
 
 Calibration samples the output envelope, moves the code, and compares the new envelope with the held one twice, once with the comparator's inputs swapped. The comparator's verdict is 1 when inp (the new envelope) is above inn (the held one) with swap low, and when inn is above inp with swap high, so the logic undoes the swap.
 
 Performance
 -----------
 
-Figures from run CI 6d23c9e (``bash .ci/run`` on a clean clone of commit 6d23c9e), schematics with estimated wire loads, code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending.
+Figures from run CI 960296f (``bash .ci/run`` on a clean clone of commit 960296f): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
 
 .. list-table::
    :header-rows: 1
@@ -74,57 +74,99 @@ Figures from run CI 6d23c9e (``bash .ci/run`` on a clean clone of commit 6d23c9e
      - ff_hot
      - Limit
    * - Output power (dBm)
-     - 16.85
-     - 15.06
-     - 12.31
-     - 17.78
+     - 16.66
+     - no value
+     - no value
+     - 17.45
      - at least 16
    * - PAE (%)
-     - 16.5
-     - 14.7
-     - 10.6
-     - 15.1
+     - 16.37
+     - no value
+     - no value
+     - 14.78
      - at least 25
    * - DC power, both supplies (mW)
-     - 287
-     - 211
-     - 152
-     - 391
+     - 276.9
+     - no value
+     - no value
+     - 369.9
      - at most 200 at tt
+   * - Driver's share of DC power (mW)
+     - 136
+     - no value
+     - no value
+     - 183
+     -
+   * - Duty cycle at the switch gates (%)
+     - 56.3
+     - no value
+     - no value
+     - 54.3
+     - 50 +- 3 (plan)
    * - Wake to within 1 dB (ns)
-     - 35.7
-     - 68.0
-     - 73.8
-     - 20.9
+     - 35.25
+     - no value
+     - no value
+     - 19.26
      - at most 200
    * - Input-stage settling (ns)
      - 40.2
-     - 46.7
+     - 46.3
      - 41.8
      - 36.9
      - at most 100
-   * - Largest lv / hv device peak (V), codes 0, 16, 31
+   * - Input-stage phase margin (deg)
+     - 86.5
+     - 86.3
+     - 85.6
+     - 87.5
+     - at least 45
+   * - Stack on-resistance per half (ohm)
+     - 0.777
+     - 1.138
+     - 0.765
+     - 0.793
+     - at most 1.3 (own row)
+   * - Drain capacitance at code 16 (pF)
+     - 2.98
+     - 3.02
+     - 3.05
+     - 2.90
+     -
+   * - Comparator decision at 1 mV (ns)
+     - 1.19
+     - 1.84
+     - 1.96
+     - 0.79
+     - at most 2 (own row)
+   * - Largest lv / hv device peak in steady state (V), codes 0, 16, 31
      -
      -
      -
-     - 1.286 / 2.61
+     - 1.209 / 2.349
+     - 1.32 / 3.63
+   * - Largest lv / hv device peak over wake, code moves and power-down (V)
+     -
+     -
+     -
+     - 1.624 / 3.288
      - 1.32 / 3.63
    * - Power-down current (uA)
      -
      -
      -
-     - 0.87
+     - 1.34
      - at most 5
    * - Comparator offset sigma (mV), 10 samples
-     - 2.11
+     - 1.37
      -
      -
      -
      - 0.7 (own row)
 
-The second harmonic is at least 30.3 dB below the fundamental over ten mismatch samples at tt. One calibration step on transistors at tt (code 16 to 24) raised the envelope by 12.6 mV, and both comparator decisions named the right code.
+The second harmonic is at least 35.5 dB below the fundamental over ten mismatch samples at tt. One calibration step on transistors at tt (code 16 to 24) raised the envelope by 19.6 mV, and both comparator decisions named the right code.
 
-With en high and no RF, both switch gates rest low (0.5 mV at ss_cold). When RF stops at ff_hot, one cascode still sees 5.4 V, above its rating; the turn-off is not soft yet.
+With en high and no RF, both switch gates rest low at ss_cold (0.08 mV) but one rests at 1.23 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.42 V, above its rating; the turn-off is not soft yet. After en falls, the vdd_pa pin rings to 1.62 V through its bond wire, which is the lv peak over power-down above. At the crossings of the specification's ranges (``doc/crossings.rst``) power-down current reaches 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V.
 
 Plots
 -----

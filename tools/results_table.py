@@ -19,6 +19,15 @@ def rows_of(config):
     return rows
 
 
+def bench_names(config):
+    """Names of the benches that a configuration and its includes define."""
+    data = tomllib.loads(Path(config).read_text())
+    names = {bench["name"] for bench in data.get("bench", [])}
+    if data.get("include"):
+        names |= bench_names(data["include"])
+    return names
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -65,13 +74,20 @@ def main():
 
     print("| row | figure | worst | at | limit | status | from | run |")
     print("|---|---|---|---|---|---|---|---|")
+    benches = bench_names(args.config)
     for row in rows_of(args.config):
         name = row["name"]
         unit = row.get("unit", "")
         found = worst(row, measured.get(name, []))
         kind = "stretch" if row.get("stretch") else ""
         if found is None:
-            status = "pending, not built" if name in pending else "not measured"
+            built = row["figure"].split(".")[0] in benches
+            if name not in pending:
+                status = "not measured"
+            elif built:
+                status = "pending, no value at one or more corners"
+            else:
+                status = "pending, not built"
             if kind:
                 status += " (stretch)"
             print(f"| {name} | {row['figure']} | | | {limit_text(row)} {unit} | {status} | | |")

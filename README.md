@@ -23,24 +23,24 @@ korbal is a 2.44 GHz differential class-E power amplifier hard IP in IHP SG13G2 
 
 ## Results
 
-switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration, and the whole-PA benches simulate the extracted switch pair and bank (drv_final is drawn from the first-cut driver's schematic). The rest is simulated as schematics. The model and the calibration logic are not written yet. With the 1 nH bond wires now in the harness, the pa bench at commit 3aa3901 gives 16.64 dBm at tt (281 mW, 16.0% PAE, 57.4% duty at the switch gates), and the first-cut driver gives no settled output at ss_hot and ss_cold; a reworked driver was tried and reverted (see `doc/design_notes.rst`). The table below is from the last whole run, CI 6d23c9e, of the first cut; it has not been repeated on the present design. What is still missed stands in `signoff/pending` with its reason.
+The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.66 dBm into 50 ohm, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles, PAE is 16% against 25%, DC power is 277 mW against 200 mW, the driver's rail leaks 47 uA at the supply crossing, and the shutdown is not yet sequenced, so the vdd_pa pin rings to 1.62 V after en falls. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
 
-Run CI 6d23c9e is `bash .ci/run` on a clean clone of commit 6d23c9e, 2026-12-23 from 00:13 to 00:34 UTC, on 8 cores with an empty HOME. It ended in SIGNOFF OPEN. A second clean-clone run of commit 3e5ef1d (00:39 to 01:00 UTC, 1280 s) gave the same figures to the printed digit. Every figure comes from the schematics with estimated wire loads (none from the model or an extracted layout).
+Run CI 960296f is `bash .ci/run` on a clean clone of commit 960296f, 2026-12-23 from 19:07 to 20:09 UTC (3717 s), on 8 cores with an empty HOME. pytest passed 43 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.66 dBm at tt (276.9 mW, 16.37% PAE, 136 mW in the driver, 56.3% duty cycle at the switch gates) and 17.45 dBm at ff_hot (369.9 mW, 14.78%, 183 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 35.25 ns at tt and 19.26 ns at ff_hot and no settled output at the slow corners. The chain's lv peak, 1.624 V, is the vdd_pa pin ringing after en falls (design notes, supplies and shutdown). The commits after 960296f change only documents, the results-table tool and its test.
 
 | row | figure | worst | at | limit | status | from | run |
 |---|---|---|---|---|---|---|---|
-| main_typ | pa.pout_dbm | 16.85 dBm | tt | at least 16 dBm | met | schematic | CI 6d23c9e |
-| main_corners | pa.pout_dbm | 12.31 dBm | ss_cold | at least 16 dBm | pending | schematic | CI 6d23c9e |
-| pout | pa.pout_dbm | 12.31 dBm | ss_cold | at least 16 dBm | pending | schematic | CI 6d23c9e |
-| pae | pa.pae_pct | 10.56 % | ss_cold | at least 25 % | pending | schematic | CI 6d23c9e |
-| pdc | pa.pdc_mw | 287.14 mW | tt | at most 200 mW | pending | schematic | CI 6d23c9e |
-| stress_lv | stress.lv_peak_v | 1.286 V | ff_hot code=0 | at most 1.32 V | met | schematic | CI 6d23c9e |
-| stress_hv | stress.hv_peak_v | 2.61 V | ff_hot code=0 | at most 3.63 V | met | schematic | CI 6d23c9e |
-| wake | wake.wake_ns | 73.77 ns | ss_cold | at most 200 ns | met | schematic | CI 6d23c9e |
-| sleep | sleep.ipd_ua | 0.874 uA | ff_hot | at most 5 uA | met | schematic | CI 6d23c9e |
+| main_typ | pa.pout_dbm | 16.66 dBm | tt | at least 16 dBm | met | schematic | CI 960296f |
+| main_corners | pa.pout_dbm | | | at least 16 dBm | pending, no value at one or more corners | | |
+| pout | pa.pout_dbm | | | at least 16 dBm | pending, no value at one or more corners | | |
+| pae | pa.pae_pct | | | at least 25 % | pending, no value at one or more corners | | |
+| pdc | pa.pdc_mw | 276.89 mW | tt | at most 200 mW | pending | schematic | CI 960296f |
+| stress_lv | stress.lv_peak_v | 1.209 V | ff_hot code=0 | at most 1.32 V | met | schematic | CI 960296f |
+| stress_hv | stress.hv_peak_v | 2.349 V | ff_hot code=0 | at most 3.63 V | met | schematic | CI 960296f |
+| wake | wake.wake_ns | | | at most 200 ns | pending, no value at one or more corners | | |
+| sleep | sleep.ipd_ua | 1.335 uA | ff_hot | at most 5 uA | met | schematic | CI 960296f |
 | cal | model.cal_err_db | | | at most 0.5 dB | pending, not built | | |
-| startup | inbias.settle_ns | 46.72 ns | ss_hot | at most 100 ns | met | schematic | CI 6d23c9e |
-| stability | inbias.pm_deg | 87.0516 deg | ss_cold | at least 45 deg | met | schematic | CI 6d23c9e |
+| startup | inbias.settle_ns | 46.31 ns | ss_hot | at most 100 ns | met | schematic | CI 960296f |
+| stability | inbias.pm_deg | 85.6213 deg | ss_cold | at least 45 deg | met | schematic | CI 960296f |
 | model_match | model.model_err_db | | | at most 0.5 dB | pending, not built | | |
 | logic_bench | logic.failures | | | at most 0  | pending, not built | | |
 | logic_reset | logic.reset_unknowns | | | at most 0  | pending, not built | | |
@@ -50,38 +50,53 @@ Run CI 6d23c9e is `bash .ci/run` on a clean clone of commit 6d23c9e, 2026-12-23 
 | flow_slow_hold | flow.slow_hold_slack_ns | | | at least 0 ns | pending, not built | | |
 | flow_fast_setup | flow.fast_setup_slack_ns | | | at least 0 ns | pending, not built | | |
 | flow_fast_hold | flow.fast_hold_slack_ns | | | at least 0 ns | pending, not built | | |
-| h2 | pa.h2_supp_db | 30.32 dBc | tt sample 10 | at least 30 dBc | met (stretch) | schematic | CI 6d23c9e |
+| h2 | pa.h2_supp_db | 35.49 dBc | tt sample 10 | at least 30 dBc | met (stretch) | schematic | CI 960296f |
 | cal_time | model.done_us | | | at most 10 us | pending, not built (stretch) | | |
-| comparator_offset | strongarm.offset_mv | 2.10931 mV | tt, sigma of 10 samples | at most 0.7 mV | pending | schematic | CI 6d23c9e |
-| comparator_polarity | strongarm.polarity_ok | 1  | tt | at least 1  | met | schematic | CI 6d23c9e |
-| comparator_decision | strongarm.decide_ns | 3.96667 ns | ss_cold | at most 2 ns | pending | schematic | CI 6d23c9e |
-| calstep_verdict | calstep.verdict_ok | 1  | tt | at least 1  | met | schematic | CI 6d23c9e |
-| rf_absent_gates_low | rfstart.gate_rest_v | 0.000527504 V | ss_cold | at most 0.1 V | met | schematic | CI 6d23c9e |
-| rf_start_stack_lv | rfstart.stack_lv_v | 1.1038 V | ff_hot | at most 1.32 V | met | schematic | CI 6d23c9e |
-| rf_start_stack_hv | rfstart.stack_hv_v | 5.44124 V | ff_hot | at most 3.63 V | pending | schematic | CI 6d23c9e |
+| chain_stress_lv | chain.lv_peak_v | 1.624 V | ff_hot | at most 1.32 V | pending | schematic | CI 960296f |
+| chain_stress_hv | chain.hv_peak_v | 3.288 V | ff_hot | at most 3.63 V | met | schematic | CI 960296f |
+| comparator_offset | strongarm.offset_mv | 1.36581 mV | tt, sigma of 10 samples | at most 0.7 mV | pending | schematic | CI 960296f |
+| comparator_polarity | strongarm.polarity_ok | 1  | tt | at least 1  | met | schematic | CI 960296f |
+| comparator_decision | strongarm.decide_ns | 1.95934 ns | ss_cold | at most 2 ns | met | schematic | CI 960296f |
+| calstep_verdict | calstep.verdict_ok | 1  | tt | at least 1  | met | schematic | CI 960296f |
+| rf_absent_gates_low | rfstart.gate_rest_v | 1.23184 V | ff_hot | at most 0.1 V | pending | schematic | CI 960296f |
+| rf_start_stack_lv | rfstart.stack_lv_v | 1.19687 V | ff_hot | at most 1.32 V | met | schematic | CI 960296f |
+| rf_start_stack_hv | rfstart.stack_hv_v | 4.42085 V | ff_hot | at most 3.63 V | pending | schematic | CI 960296f |
+| stack_on_resistance | stack.ron_ohm | 1.1382 ohm | ss_hot | at most 1.3 ohm | met | schematic | CI 960296f |
+| bank_range | stack.range_pct | 16.3957 % | ff_hot | at least 15 % | met | schematic | CI 960296f |
+| stack_even_mode_floor | stack.cd0_even_pf | 2.37144 pF | ff_hot | at least 2.2 pF | met | schematic | CI 960296f |
 
-The table was generated by `tools/results_table.py` from that run's `build/signoff/korbal/spec/values.csv`. Worst means the value furthest towards the row's limit over every corner, code and mismatch sample that the row covers; the comparator_offset row is judged by signoff on the sigma of its ten samples, which is given in its line. Rows of the project's own (comparator, calstep, rfstart) follow the locked ones.
+The table was generated by `tools/results_table.py` from that run's `build/signoff/korbal/spec/values.csv`. Worst means the value furthest towards the row's limit over every corner, code and mismatch sample that the row covers; the comparator_offset row is judged by signoff on the sigma of its ten samples. The from column is signoff's own word, which reads schematic whenever any block of a run is simulated from its schematic; in every whole-PA run here switch_pair, cap_bank and drv_final were simulated from their extracted netlists and the other blocks from their schematics (signoff's notes in the run name the blocks taken from SPICE). Rows of the project's own follow the locked ones.
 
 ## Output power at the slow corners
 
-Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's principal risk, and it was measured before any block was refined. In run CI 6d23c9e the whole circuit gives 15.06 dBm at ss_hot and 12.31 dBm at ss_cold, against 16 dBm. A block bench of the switch pair, cascode bias, bank and balun with an ideal 2 ohm gate drive (a scratch deck of 2026-12-22, not kept in the project) gave 15.36 and 15.87 dBm, a stack loss resistance of 1.46 ohm per half at ss_hot (DC, lv gate at vdd_pa, cascode gate at its boosted level), and a drain capacitance of 2.97 pF per half at code 16 with the bank (2.89 pF at tt, AC at the drain's mean voltage). The plan's budget was 1.6 ohm and 1.3 pF. The rows stay pending; the three attempts so far and what limits them are in `doc/design_notes.rst`.
+Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's principal risk. The stack bench, kept in the project and run in CI, gives 1.138 ohm per half at ss_hot (0.765 to 1.138 ohm over the corners) and 2.98 to 3.05 pF per drain at code 16, with 2.37 pF or more at code 0 (run CI 960296f). Those figures meet the stack's own rows, yet the whole PA gives no settled output at the slow corners: with the 1 nH bond wires the switch gates toggle near 0.6 GHz in common, and even with an ideal supply the first-cut driver's DC-coupled taper skews its duty cycle until neither switch turns fully off (attempt 5 in `doc/design_notes.rst`, with six variants of the taper and load, none of which held the rhythm). A driver that restores its duty cycle next to the switch gates, with a rest state that does not bias the RF path, is the fix that remains.
+
+## Crossings and mismatch
+
+`make crossings` ran once at the six crossings of the specification's ranges (run crossings-9ea3b1d), and `make mismatch` ran the comparator's ten samples at ss_cold and ff_hot (run mismatch-ae0c109); both are recorded in `doc/crossings.rst`. At the crossings every stress, start-up, stability, comparator and stack row holds; power-down current is 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V (the rail header of DR-28), output power is 15.90 dBm at ff_hot with both supplies at their minima, and the ss bcs corners do not settle. The comparator's offset sigma is 1.14 mV at ss_cold and 2.40 mV at ff_hot.
+
+## Planted faults
+
+Two faults are planted by signoff in a copy of the project: `tests/faults/divider_enable_on_en.patch`, the cascode divider's enable pmos wired to en instead of its inverse, which the sleep row catches (`signoff/korbal.toml`), and `tests/faults/bank_bits_swapped.patch`, bank bits 0 and 1 wired to each other's code tracks in the layout script, which LVS of cap_bank catches (`signoff/cap_bank.toml`). The faults on the model's figures and on the logic wait for those parts.
 
 ## Run time
 
-The whole of `.ci/run` took 1272 s (21 minutes) of wall time on 8 cores in run CI 6d23c9e, of which the sign-off's spec check took 1261 s. Each ngspice run uses one thread, so the CPU time of a run equals its elapsed time when no more runs than cores are active; the figures below are the elapsed times of each run folder in that run (run.sp written to run.log closed), with eight runs sharing eight cores.
+The whole of `.ci/run` took 3717 s (62 minutes) of wall time on 8 cores in run CI 960296f, of which the korbal configuration's spec check took 3542 s; the drawn blocks' configurations ran beside it and ended within its first fifteen minutes. That is over the aim of 45 minutes (DR-29; listed in `signoff/pending` as ci_wall_time). The longest path is the row order: signoff starts runs in the order of the rows that need them, so the project's own chain and calstep runs, about 25 minutes each, start only after the locked rows' 26 runs have started. Each ngspice run uses one thread; the figures below are the elapsed times of each run folder in that run (run.sp written to run.log closed), with up to eight runs sharing the machine, so they are CPU times.
 
-| bench | runs in CI | seconds a run at tt | CPU minutes in all |
+| bench | runs in CI | seconds a run | CPU minutes in all |
 |---|---|---|---|
-| pa | 4 corners and 10 mismatch samples at tt | 201 | 47 |
-| wake | 4 corners, each a 120 ns steady run and a 310 ns wake run | 717 | 48 |
-| stress | ff_hot, codes 0, 16 and 31 | 195 (ff_hot) | 10 |
-| calstep | tt | 531 | 9 |
-| rfstart | ff_hot and ss_cold | 85 (ff_hot) | 3 |
-| inbias | 4 corners | 40 | 3 |
-| strongarm | 4 corners and 10 mismatch samples at tt | 7 | 2 |
-| sleep | ff_hot | 38 (ff_hot) | 1 |
+| pa | 4 corners and 10 mismatch samples at tt, 70 ns each | 411 at tt, 485 at ff_hot | 97 |
+| wake | 4 corners, 240 ns each from power-down | 1499 at tt, 1957 at ff_hot | 89 |
+| stress | ff_hot, codes 0, 16 and 31, 102 ns each | 688 to 764 | 36 |
+| calstep | tt, 275 ns | 1653 | 28 |
+| chain | ff_hot, 210 ns with every node saved | 1525 | 25 |
+| strongarm | 4 corners and 10 mismatch samples at tt | 73 to 117 | 23 |
+| rfstart | ff_hot and ss_cold, 130 ns each | 638 at ff_hot | 15 |
+| inbias | 4 corners | 96 to 177 | 8 |
+| sleep | ff_hot, and once more under the planted fault | 150 | 2 |
+| stack | 4 corners, operating point and AC | 1 | 0 |
 
-The pa, stress and wake benches run for 100 ns or more before they measure, because the boosted cascode gates settle over about 100 ns from the enabled operating point; `benches/measure.py` refuses a pa window whose power differs from the window before it by more than 0.05 dB.
+At these rates the whole PA costs 6 to 8 s of CPU per simulated ns (6 at tt, up to 8 at ff_hot) with the bond wires and the extracted core.
 
 ## Running it
 
@@ -94,7 +109,7 @@ make sim     # pa at the typical corner, printing its figures
 make test    # pytest, the whole sign-off run, then signoff/pending
 ```
 
-`bash .ci/run` installs the packages that the project uses (Debian's python3 and make, then numpy and pytest in `build/venv`) and calls `make test`. `make sizing` prints the class-E and balun tables of `design/sizing.py`. After a whole run, `make results` prints the results table below and `make plots` redraws the datasheet's plots (`doc/pa_waveforms.png`, `doc/wake.png`, generated by `doc/plots.py`, which needs matplotlib).
+`bash .ci/run` installs the packages that the project uses (Debian's python3 and make, then numpy and pytest in `build/venv`) and calls `make test`, which draws and extracts the core (`make layout`, `make extracted`), runs the drawn blocks' configurations beside the whole PA's, and prints `signoff/pending`. Outside CI, `make crossings` and `make mismatch` run the crossings and the comparator's mismatch at the slow and fast corners, `make stage` runs the output stage against the output cmim, and `make layout-plot` redraws `doc/layout.png`. `make sizing` prints the class-E and balun tables of `design/sizing.py`. After a whole run, `make results` prints the results table below and `make plots` redraws the datasheet's plots (`doc/pa_waveforms.png`, `doc/wake.png`, generated by `doc/plots.py`, which needs matplotlib).
 
 ## Layout of the project
 
@@ -102,10 +117,12 @@ make test    # pytest, the whole sign-off run, then signoff/pending
 |---|---|
 | `spice/` | one block a file, hand-written SPICE on the kit's devices; `korbal_pa.spice` joins them with estimated wire loads |
 | `benches/` | plain ngspice decks, one a bench, with `harness.spice` (the bench conventions) and `measure.py` (Fourier power, settling, device peaks) |
-| `design/sizing.py` | Sokal's equations and the balun's transformed load |
+| `design/` | `sizing.py` (Sokal's equations and the balun's transformed load), and the configurations run outside CI: `crossings.toml` and `stage.toml` |
+| `layout/` | `core.py`, which draws switch_pair, cap_bank and drv_final from the kit's PCells, and `plot.py`, which draws `doc/layout.png` |
+| `tools/fold_extracted.py` | folds Magic's extracted fingers back into the schematic's units for simulation |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
-| `tests/` | pytest for the sizing and measurement scripts; `tests/cases/` holds the inputs that the project writes |
+| `tests/` | pytest for the sizing, measurement, loop-gain and folding scripts; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
 | `tools/results_table.py` | the README's results table from a run's `values.csv` |
-| `doc/` | datasheet, design notes, design review table, and the datasheet's plots with their generator |
+| `doc/` | datasheet, design notes, design review table, crossings and mismatch record, and the datasheet's plots with their generators |
 
 The analog top `korbal_pa` has the pins rf_p, rf_n, rf_out, en, b0 to b4 (code[4:0]), sample, swap, cmp_clk, verdict, vdd, vdd_pa and vss. sample, swap and cmp_clk are the calibration logic's controls, and verdict is the comparator's output to it; until the logic is written the benches drive them as a small standard cell would (100 ps edges through 2 kohm).
