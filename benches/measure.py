@@ -109,18 +109,26 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def pa_figures(table, out, supplies, cycles, freq, load, pin_mw, settled_db=0.05, gap=20e-9):
-    time = column(table, "time")
+def settled_fundamental(time, value, cycles, freq, settled_db, gap):
+    """Fundamental amplitude of the last cycles and their start.
+
+    A window a gap earlier must give the same power, or the run was still drifting.
+    """
     start = last_cycles(time, cycles, freq)
-    v_out = column(table, out)
-    first = abs(harmonic(time, v_out, start, cycles, freq, 1))
-    # a window a gap earlier must give the same power, or the run was still drifting
     earlier = start - round(gap * freq) / freq
-    before = abs(harmonic(time, v_out, earlier, cycles, freq, 1))
-    if first <= 0 or before <= 0 or abs(20 * math.log10(first / before)) > settled_db:
+    last = abs(harmonic(time, value, start, cycles, freq, 1))
+    before = abs(harmonic(time, value, earlier, cycles, freq, 1))
+    if last <= 0 or before <= 0 or abs(20 * math.log10(last / before)) > settled_db:
         raise MeasureError(
             f"output not settled: the last {cycles} cycles and those {gap*1e9:.0f} ns earlier "
             f"differ by more than {settled_db} dB")
+    return last, start
+
+
+def pa_figures(table, out, supplies, cycles, freq, load, pin_mw, settled_db=0.05, gap=20e-9):
+    time = column(table, "time")
+    v_out = column(table, out)
+    first, start = settled_fundamental(time, v_out, cycles, freq, settled_db, gap)
     second = abs(harmonic(time, v_out, start, cycles, freq, 2))
     pout = first ** 2 / (2 * load)
     p2 = second ** 2 / (2 * load)
@@ -208,21 +216,6 @@ def cycle_power_db(time, value, start, freq, load):
     floor = 1e-15
     ends = start + (np.arange(cycles) + 1) / freq
     return ends, 10 * np.log10(np.maximum(power, floor) / 1e-3)
-
-
-def final_power_dbm(time, value, cycles, freq, load, settled_db, gap):
-    """Fundamental power of the last cycles, refused unless a window gap earlier agrees."""
-    start = last_cycles(time, cycles, freq)
-    earlier = start - round(gap * freq) / freq
-    if earlier < time[0]:
-        raise MeasureError(f"the record is shorter than the settling check's {gap*1e9:.0f} ns")
-    last = abs(harmonic(time, value, start, cycles, freq, 1))
-    before = abs(harmonic(time, value, earlier, cycles, freq, 1))
-    if last <= 0 or before <= 0 or abs(20 * math.log10(last / before)) > settled_db:
-        raise MeasureError(
-            f"output not settled: the last {cycles} cycles and those {gap*1e9:.0f} ns earlier "
-            f"differ by more than {settled_db} dB")
-    return dbm(last ** 2 / (2 * load))
 
 
 def wake_time(time, value, start, freq, load, final_dbm, window_db):
@@ -508,8 +501,9 @@ def main(argv=None):
         elif args.command == "wake":
             run = read_table(args.wake)
             time, v_out = column(run, "time"), column(run, args.out)
-            final = final_power_dbm(time, v_out, args.cycles, args.freq, args.load,
-                                    args.settled_db, args.gap_ns * 1e-9)
+            amplitude, _ = settled_fundamental(time, v_out, args.cycles, args.freq,
+                                               args.settled_db, args.gap_ns * 1e-9)
+            final = dbm(amplitude ** 2 / (2 * args.load))
             seconds = wake_time(time, v_out, args.start_ns * 1e-9,
                                 args.freq, args.load, final, args.window_db)
             emit({"final_dbm": round(final, 2), "wake_ns": round(seconds * 1e9, 2)})
