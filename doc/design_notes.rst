@@ -57,6 +57,12 @@ Gate driver
 
 **With an ideal supply the first-cut driver still fails at ss_hot (attempt 5 at the slow corners).** To separate the driver from the bond wires, the pa deck of commit 4997c56 was rerun at ss_hot from the operating point with the bond wires shorted (1 pH) and every driver node saved (exploratory runs, not kept). The rail then stays at 0.88 to 0.92 V, yet the switch gates leave the 2.44 GHz rhythm: gate_p sits high from about 12 ns and gate_n stays low until about 20 ns. In a run of 150 ns the output recovers only slowly, to 14.1 dBm at 140 ns, with both switch gates swinging between 0.48 and 0.92 V, so neither switch turns fully off. The drv_input outputs and the first taper stage swing rail to rail with duty cycles of 0.47 to 0.55; the skew grows along the DC-coupled stages (0.53 at mid2 to 0.60 at mid4 of the p half at 50 ns), and the fifth stage's output no longer reaches the rail in a half period, so the final stage slices a partial swing. Six variants were run for 40 ns on the same deck, and none kept the rhythm: the last two taper stages 1.5 times wider (gate_p held high from 12 ns), the third to fifth stages 1.5 times wider (the same), the fifth stage's pmos 2.5 times its nmos like the others (no better), the first taper stage with the second stage's pmos-to-nmos ratio and its rest offset cut from about 45 to about 16 mV (the p half toggles at 40 to 90% duty but gate_n stays low), that change with half the boost cmim (the same), and a taper of three stages stepping by four (both gates held apart from 8 to 30 ns). So neither the taper's strength nor the final load is the cause: the DC-coupled taper's duty cycle is set by the trip points of seven stages and by the slowly moving input and rest biases, and at 0.95 V and 85 C nothing restores it. A driver whose duty cycle is restored next to the switch gates (AC-coupled, self-biased final inputs, or a duty-cycle loop from the switch gates) with a rest state that does not rely on a bias offset is the fix that remains. It is not built, so main_corners, pout, pae and pdc stay pending.
 
+**The drive bench reproduces the first-cut driver's failure in 1.5 minutes a corner.** ``benches/drive.sp`` runs drv_input, drv_taper and drv_final from the harness's RF source into the switch pair's units and the boost cmims, with the bond wires and the pin's decap block, and prints each switch gate's share of the period above vdd_pa/2 and the driver's power. In run drive-4618da3 (``signoff sim signoff/korbal.toml drive`` at each of the four corners in a clean worktree of commit 4618da3, drv_final extracted) the gates spend 57.6 and 59.0% of the period high at tt with 135 mW in the driver (the pa bench gives 56.3% and 136 mW), 54.6 and 55.8% at ff_hot with 182 mW, 57.1% and 100% at ss_hot (gate_p held high) and 21.4 and 95.1% at ss_cold. Node by node at ss_hot (the same bench before the pin's decap block was added) the p half's duty goes from 52.9% at drv_input's output to 55.7% at mid2 and 62.9% at mid4, the fifth stage's output reaches only 0.74 V, and gate_p never falls below 0.55 V: the fifth stage and the final add most of the skew. Ten nanoseconds after RF stops the gates still sit at 0.97 to 1.13 V at every corner. The review's budget of 50 +- 3% is now two rows on this bench (drive_duty_high, drive_duty_low), both pending.
+
+**A duty-cycle loop, an RF detector and a split-gate final (attempt 6 at the slow corners) were not kept.** The variants ran on the drive bench in scratch worktrees (exploratory, not kept). (a) Each switch gate's mean, filtered over 2 to 40 ns, drove one small inverter as the error amplifier, whose output on 2 to 4 pF biased the AC-coupled first stage, with the rest pull-down removed. At tt and ff_hot the loop settled at 54 to 58%, because it regulates the gate's mean rather than its crossing of vdd_pa/2. At ss_hot and ss_cold it limit-cycled with a period of about 10 ns or stalled with both gates high for several nanoseconds: there the taper swallows narrow pulses, and with the first stage's bias fixed at 0.39 and 0.46 V ss_hot gave 25% and 63% duty, a gain of about 5 per volt, and with channels of 0.5 and 1 um the amplifier had not brought the slow corners up within 40 ns. (b) A detector that pumps det through cmims and pmos switches from drv_input's outputs reached only 0.2 to 0.46 V at ss; edge pulses from the buffered legs charged det to 0.7 to 0.9 V at every corner and raised shut about 3 ns after RF stopped, but at ff_hot, after RF stopped, the driver kept toggling by itself (below) and the detector took that for RF, so shut released again and both gates rose to 1.1 V. Skewed-inverter and latch front ends that would ignore small swings did not follow the legs at ss. (c) drv_final with separate pmos and nmos gates (NAND with run, NOR with shut) and a 40 um soft-discharge nmos discharged a gate from about 1 V to 0.3 V in about 2 ns at tt, since the boost cmims' cascode side recharges through the tap; a 10 um pull-up took about 2 ns to turn the final pmos off at ss_hot, and 100 um was sized to do it within about 0.3 ns (by analysis). With the first-cut taper the split predrivers gave 61.8 and 64.7% at tt. (d) Sizing alone: the fifth stage's pmos at 1400 um (2.8 times its nmos) and the rest pull-down at about 75 kohm bring the gates to 49.9 to 51.8% at tt and 50.5 to 51.7% at ff_hot on the drive bench, but not the slow corners (29.2 and 63.0% at ss_hot, 0 and 49.2% at ss_cold), and in the whole PA (pa bench, ``signoff sim`` in a worktree of commit 9d9c94a with that change) tt gave 16.41 dBm, 15.86% PAE and 143 mW in the driver against 16.66 dBm, 16.37% and 136 mW, and ff_hot 17.43 dBm and 14.92% against 17.45 dBm and 14.78%. A 50% duty cycle costs 0.25 dB at tt, as the stage bench's shorter on-times did, so that sizing was not kept, and the duty rows stay pending. (e) A faster first-stage self-bias (5 and 10 kohm with the pull-down scaled alike), damping half of the rail's cmims with 32 ohm each, and an RC filter on drv_input's supply each left the gates high after RF stopped.
+
+**Without RF the first-cut driver does not come to rest by itself.** From the enabled operating point with no RF it rests with both gates low at ff_hot (mid1 at 0.58 V, 30 mV above half the rail), but after RF stops drv_input's self-biased outputs drift back to their trip points over about 15 ns, and at tt the taper then toggles rail to rail again with the gates following, while vdd_pa swings 0.95 to 1.10 V through the bond wire. The rest state therefore needs more than a detector downstream of drv_input: the self-biased stages must leave their high-gain point when RF stops, or the final must be held off by something that the driver's own ringing cannot release. This is the cause behind rf_absent_gates_low at ff_hot and the gate held high when RF stops in rfstart.
+
 Output power at the slow corners
 --------------------------------
 

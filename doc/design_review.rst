@@ -141,8 +141,8 @@ The first cut was read as netlists and waveforms, its sign-off run was repeated 
    * - DR-15
      - The first taper stage's pull-down, which made the gates rest low without RF, skewed the duty cycle and cost 3.5 dB at ss_cold.
      - serious
-     - Not built yet: the pull-down is still in the product. The fix is a rest state that does not bias the RF path, with the duty cycle at the switch gates held at 50 +- 3%; attempt 5 in the design notes shows that the DC-coupled taper skews at ss_hot even with an ideal supply.
-     - pa (printed duty_pct), drv_final's own row final_duty, rfstart (row rf_absent_gates_low, pending at ff_hot)
+     - Not built yet: the pull-down is still in the product. The fix is a rest state that does not bias the RF path, with the duty cycle at the switch gates held at 50 +- 3%; attempt 5 in the design notes shows that the DC-coupled taper skews at ss_hot even with an ideal supply, and attempt 6 (a duty-cycle loop, an RF detector and a split-gate final, tried on the drive bench) that the driver does not come to rest by itself after RF stops.
+     - pa (printed duty_pct), drv_final's own row final_duty, drive (rows drive_duty_high and drive_duty_low, pending), rfstart (row rf_absent_gates_low, pending at ff_hot)
    * - DR-16
      - The driver took about 160 mW, 2.5 times the C x V^2 x f of its final load, so DC power was 287 mW at tt.
      - serious
