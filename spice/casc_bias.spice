@@ -2,14 +2,16 @@
 
 .subckt casc_bias casc_p casc_n gate_p gate_n drain_p drain_n en vdd vss
 
-* enable, slow to release the cascode gates
-* enb falls at once when en rises, so the bias wakes within a few ns. It rises through
-* 20 kohm when en falls, so the cascode gates stay up for about 10 ns while the driver
-* stops and the drains ring down, and only then ramp to vss.
+* enable
+* enb falls at once when en rises, so the bias wakes within a few ns, and rises within
+* about 2 ns when en falls. The pull-downs then ramp the tap and the cascode gates to vss
+* over about 25 ns while the driver keeps switching (en_d in drv_input and drv_taper), so
+* that the stage's current falls from about 0.35 A to 0.16 A before the driver stops, and
+* the vdd_pa pin stays below 1.22 V at ff_hot (1.62 V when the driver stopped first).
 Xenb_p enb_top en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-Xenb_r enb_top enb vss rppd w=0.5u l=39u ; 20 kohm
+Xenb_r enb_top enb vss rppd w=0.5u l=4u ; 2 kohm
 Xenb_n enb en vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xenb_c enb vss cap_cmim w=16u l=16u ; 0.38 pF, with the gates it loads about 12 ns
+Xenb_c enb vss cap_cmim w=16u l=16u ; 0.38 pF
 
 * divider, ratio 0.98
 * The enable switch sits at the top so that the tap falls to vss in power-down.
@@ -19,8 +21,9 @@ Xdiv_bot tap vss vss rppd w=1u l=59u ; about 15 kohm, under 100 uA at ff_hot
 Xtap_dec tap vss cap_cmim w=60u l=60u ; 5.4 pF, the two halves' restore currents cancel here
 
 * power-down pull-downs
-Xdown_p casc_p enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; ramps about 45 pF down over some tens of ns
-Xdown_n casc_n enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xdown_p casc_p enb vss vss sg13_hv_nmos w=32u l=0.45u ng=8 ; with the tap's pull-down, about 45 pF to vss within about 25 ns
+Xdown_n casc_n enb vss vss sg13_hv_nmos w=32u l=0.45u ng=8
+Xtap_dn tap enb vss vss sg13_hv_nmos w=40u l=0.45u ng=10 ; the restores carry the cascode gates' off-phase level down with the tap
 
 * boost, half p
 * 8 x 4.7 pF against about 9.5 pF of cascode gate lifts the on-phase gate by about 0.7 V

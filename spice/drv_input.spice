@@ -1,11 +1,22 @@
 * drv_input: split-gate self-biased first driver stage
 .subckt drv_input in_p in_n out_p out_n en vdd vdd_pa vss
 
+* driver enable, slow to fall
+* When en falls with RF running, the driver keeps switching for about 20 ns more while
+* casc_bias ramps the cascode gates and so the stage's current down, and the current through
+* the 1 nH supply wire falls over many of its ringing periods instead of stopping at once.
+* en_d rises within about 2 ns of en, and falls through a weak hv nmos into 1.5 pF.
+XEDA end_b en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XEDB end_b en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+XEDC en_d end_b vss vss sg13_hv_nmos w=2u l=1u ng=1 ; en_d passes half of vdd about 20 ns after en falls
+XEDD en_d end_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
+XEDE en_d vss cap_cmim w=32u l=32u
+
 * enable levels on vdd_pa
 * en swings to vdd, so the devices that take it directly are hv
 * minimum sizes, they drive only the clamp and keeper gates
-XENN sleep en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-XENP sleep en vdd_pa vdd_pa sg13_hv_pmos w=2u l=0.45u ng=1
+XENN sleep en_d vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XENP sleep en_d vdd_pa vdd_pa sg13_hv_pmos w=2u l=0.45u ng=1
 XAWN awake sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XAWP awake sleep vdd_pa vdd_pa sg13_lv_pmos w=2u l=0.13u ng=1
 

@@ -1,11 +1,22 @@
 * drv_taper: taper inverters on the gated driver rail
 .subckt drv_taper in_p in_n out_p out_n rail en vdd vdd_pa vss
 
+* driver enable, slow to fall
+* When en falls with RF running, the driver keeps switching for about 20 ns more while
+* casc_bias ramps the cascode gates and so the stage's current down, and the current through
+* the 1 nH supply wire falls over many of its ringing periods instead of stopping at once.
+* en_d rises within about 2 ns of en, and falls through a weak hv nmos into 1.5 pF.
+XEDA end_b en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XEDB end_b en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+XEDC en_d end_b vss vss sg13_hv_nmos w=2u l=1u ng=1 ; en_d passes half of vdd about 20 ns after en falls
+XEDD en_d end_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
+XEDE en_d vss cap_cmim w=32u l=32u
+
 * rail switch gate
 * hv because its gate takes en directly, sized to turn the rail on within about 20 ns at ss_cold
 * The series resistor slows en at this inverter. A sharp edge couples through the inverter
 * and lifts the switch gate a few mV above vdd, past the rail switch's 1.32 V gate-drain rating.
-XSLR en en_slow vss rppd w=0.5u l=60u b=0
+XSLR en_d en_slow vss rppd w=0.5u l=60u b=0
 XSLN sleep en_slow vss vss sg13_hv_nmos w=60u l=0.45u ng=6
 XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 
