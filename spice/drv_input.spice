@@ -5,11 +5,11 @@
 * When en falls with RF running, the driver keeps switching for about 20 ns more while
 * casc_bias ramps the cascode gates and so the stage's current down, and the current through
 * the 1 nH supply wire falls over many of its ringing periods instead of stopping at once.
-* en_d rises within about 2 ns of en, and falls through a weak hv nmos into 1.5 pF.
+* en_d rises within a few ns of en, and falls through a weak hv nmos into 1.5 pF.
 XEDA end_b en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XEDB end_b en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 XEDC en_d end_b vss vss sg13_hv_nmos w=2u l=1u ng=1 ; en_d passes half of vdd about 20 ns after en falls
-XEDD en_d end_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
+XEDD en_d end_b vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; raises en_d within a few ns at ss_cold
 XEDE en_d vss cap_cmim w=32u l=32u
 
 * enable levels on vdd_pa
