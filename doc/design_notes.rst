@@ -97,7 +97,9 @@ The stack's loss resistance at ss_hot is 1.46 ohm per half in attempt 2 (2.01 oh
 Supplies and shutdown
 ---------------------
 
-**The vdd_pa pin rings to 1.62 V after power-down.** In run W-080f56e the chain bench at ff_hot reads 1.622 V on an lv pmos of the comparator, which sits across vdd_pa. Reading the run's raw file shows that the pin itself peaks at 1.622 V 45.6 ns after en falls, and falls to 0.70 V at other moments of the run. The PA draws about 0.3 A through the 1 nH bond wire; when that current stops within a few nanoseconds, the wire's current charges the decoupling, and a step of 0.3 A into sqrt(1 nH / 400 pF), about 1.6 ohm, is about 0.5 V on top of 1.1 V (by analysis). Every lv device across vdd_pa then sees more than 1.32 V. The cure is the sequenced shutdown that the review asked for (DR-13, DR-27): the driver keeps switching while the cascode gates ramp the stage's current down over much longer than the supply's resonance period (about 4 ns), and only then stops. It is not built; chain_stress_lv stays pending.
+**The vdd_pa pin rings to 1.62 V after power-down.** In run W-080f56e the chain bench at ff_hot reads 1.622 V on an lv pmos of the comparator, which sits across vdd_pa. Reading the run's raw file shows that the pin itself peaks at 1.622 V 45.6 ns after en falls, and falls to 0.70 V at other moments of the run. The PA draws about 0.3 A through the 1 nH bond wire; when that current stops within a few nanoseconds, the wire's current charges the decoupling, and a step of 0.3 A into sqrt(1 nH / 400 pF), about 1.6 ohm, is about 0.5 V on top of 1.1 V (by analysis). Every lv device across vdd_pa then sees more than 1.32 V.
+
+**A sequenced power-down keeps the vdd_pa pin at 1.22 V.** A scratch power-down deck at ff_hot (the pa circuit enabled from its operating point, en falling at 25 ns with RF running; not kept) showed the mechanism: en reached drv_input at once, so the driver lost its input while its rail was still up, a switch gate stayed at up to 1.44 V, the supply current rose to 0.54 A, and when the rail switch finally opened about 15 ns later the current stopped at once and the pin rang to 1.62 V. Opening the rail switch more slowly and holding the cascode gates longer made it worse (1.66 V, and 3.71 V on a cascode). drv_input and drv_taper now take a delayed enable, en_d, which rises within a few ns of en but falls through a weak hv nmos into 1.5 pF, so the driver keeps switching for about 40 ns after en falls, while casc_bias ramps its tap and the cascode gates to vss within about 25 ns (enb now rises within about 2 ns, and the pull-downs are 32 um on each cascode gate and 40 um on the tap). On the chain bench at ff_hot (run F-957df69: ``signoff sim signoff/korbal.toml chain --corner ff_hot`` in a worktree of commit 957df69, switch_pair, cap_bank and drv_final extracted) the PA's current falls from 0.34 A to 0.16 A between 15 and 40 ns after en falls, the driver stops at about 42 ns, and the pin peaks at 1.217 V, against 1.622 V in run CI 960296f. chain_stress_lv reads 1.318 V and chain_stress_hv 2.391 V (1.624 and 3.288 V before); the lv figure is now the rail switch's gate-drain voltage in power-down, its gate at vdd (1.32 V) and its drain on the discharged rail, which the design holds at vdd by construction. The chain bench ends 18 ns after the driver stops. The delayed enable first had a 4 um pull-up, and at ss_cold the input stage was still settling 150 ns after en on the inbias bench; with 20 um it settles in 58.6 ns (against 46.3 ns before the change). A gate left high when RF stops with en high is still cut by the final stage itself (DR-14, rf_start_stack_hv).
 
 Calibration sense path
 ----------------------

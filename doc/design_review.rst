@@ -131,8 +131,8 @@ The first cut was read as netlists and waveforms, its sign-off run was repeated 
    * - DR-13
      - At ff_hot, code 16, en falls while RF runs. Both switch gates are briefly high together and are then cut, and a cascode sees 4.95 V.
      - serious
-     - Not built yet in the product. The fix is a sequenced shutdown: the driver stops each half only while its gate is low, so the last cut is a normal one, the cascode gates are held for about 10 ns after en falls and then ramp to vss, and the driver's rail opens after both gates are held low. A reworked driver with this sequence (commit 54a6f27) was reverted because its duty cycle wandered at the slow corners; the cascode gates' hold of about 10 ns after en falls is in casc_bias.
-     - chain, power-down with RF running, at ff_hot (rows chain_stress_lv and chain_stress_hv, both run; chain_stress_lv pending); the rfstart case of en falling with RF running is listed in ``signoff/pending`` (case_rfstart_extended, case_soft_shutdown) until the shutdown is built
+     - Built in part. When en falls the driver keeps switching for about 40 ns (a delayed enable, en_d, in drv_input and drv_taper) while casc_bias ramps the cascode gates and so the stage's current down from 0.34 A to 0.16 A, and only then stops and opens its rail; the chain bench at ff_hot reads 1.318 V lv and 2.391 V hv (run F-957df69). The last cut is still the final stage's own, not gated on an RF falling edge, and drv_final has no soft-discharge input (case_soft_shutdown). An earlier reworked driver with a stop latch (commit 54a6f27) was reverted because its duty cycle wandered at the slow corners.
+     - chain, power-down with RF running, at ff_hot (rows chain_stress_lv and chain_stress_hv, both met in run F-957df69); the rfstart case of en falling with RF running is listed in ``signoff/pending`` (case_rfstart_extended, case_soft_shutdown) until drv_final's shutdown input is built
    * - DR-14
      - When RF stops with en high, the gate that stayed high is cut off abruptly and a cascode sees 5.44 V at ff_hot.
      - serious

@@ -6,8 +6,9 @@
 * enb falls at once when en rises, so the bias wakes within a few ns, and rises within
 * about 2 ns when en falls. The pull-downs then ramp the tap and the cascode gates to vss
 * over about 25 ns while the driver keeps switching (en_d in drv_input and drv_taper), so
-* that the stage's current falls from about 0.35 A to 0.16 A before the driver stops, and
-* the vdd_pa pin stays below 1.22 V at ff_hot (1.62 V when the driver stopped first).
+* that the stage's current falls from 0.34 A to 0.16 A before the driver stops about 40 ns
+* after en. On the chain bench at ff_hot (run F-957df69) the vdd_pa pin then peaks at
+* 1.22 V, where it reached 1.62 V when the driver stopped first.
 Xenb_p enb_top en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 Xenb_r enb_top enb vss rppd w=0.5u l=4u ; 2 kohm
 Xenb_n enb en vss vss sg13_hv_nmos w=4u l=0.45u ng=1

@@ -2,7 +2,7 @@
 .subckt drv_input in_p in_n out_p out_n en vdd vdd_pa vss
 
 * driver enable, slow to fall
-* When en falls with RF running, the driver keeps switching for about 20 ns more while
+* When en falls with RF running, the driver keeps switching for about 40 ns more while
 * casc_bias ramps the cascode gates and so the stage's current down, and the current through
 * the 1 nH supply wire falls over many of its ringing periods instead of stopping at once.
 * en_d rises within a few ns of en, and falls through a weak hv nmos into 1.5 pF.
