@@ -55,14 +55,14 @@ Operation
 
 With en high, the input stage self-biases within about 40 ns, the gated driver rail comes up within about 20 ns, and the boosted cascode gates settle with the divider's time constant. Each half's final driver swings its switch gate between 0 and the rail and, through a boost cmim, lifts its cascode gate about 0.7 V while the half conducts. The balun combines the halves, and its output cmim sets the load that the drains see.
 
-The bank adds capacitance across the drains in binary steps. Code 16 sits at the mean of the corners, and the bank's smaller step from code 16 spans 16.4 to 18.9% of the drain capacitance at code 16 over the locked corners (stack bench, run CI 960296f), which meets the specification's 15% but not the 25% that the plan asked for.
+The bank adds capacitance across the drains in binary steps. Code 16 sits at the mean of the corners, and the bank's smaller step from code 16 spans 16.4 to 18.9% of the drain capacitance at code 16 over the locked corners (stack bench, run CI a7de738), which meets the specification's 15% but not the 25% that the plan asked for.
 
 Calibration samples the output envelope, moves the code, and compares the new envelope with the held one twice, once with the comparator's inputs swapped. The comparator's verdict is 1 when inp (the new envelope) is above inn (the held one) with swap low, and when inn is above inp with swap high, so the logic undoes the swap.
 
 Performance
 -----------
 
-Figures from run CI 960296f (``bash .ci/run`` on a clean clone of commit 960296f): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
+Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ Figures from run CI 960296f (``bash .ci/run`` on a clean clone of commit 960296f
      - 16.37
      - no value
      - no value
-     - 14.78
+     - 14.77
      - at least 25
    * - DC power, both supplies (mW)
      - 276.9
@@ -103,17 +103,23 @@ Figures from run CI 960296f (``bash .ci/run`` on a clean clone of commit 960296f
      - no value
      - 54.3
      - 50 +- 3 (plan)
+   * - Duty cycle, driver alone (%), the two gates
+     - 57.6 / 59.0
+     - 57.1 / 100
+     - 21.4 / 94.4
+     - 54.6 / 55.8
+     - 47 to 53 (own rows)
    * - Wake to within 1 dB (ns)
-     - 35.25
+     - 39.34
      - no value
      - no value
-     - 19.26
+     - 21.31
      - at most 200
    * - Input-stage settling (ns)
-     - 40.2
-     - 46.3
-     - 41.8
-     - 36.9
+     - 46.7
+     - 59.4
+     - 58.6
+     - 40.6
      - at most 100
    * - Input-stage phase margin (deg)
      - 86.5
@@ -149,7 +155,7 @@ Figures from run CI 960296f (``bash .ci/run`` on a clean clone of commit 960296f
      -
      -
      -
-     - 1.624 / 3.288
+     - 1.318 / 2.438
      - 1.32 / 3.63
    * - Power-down current (uA)
      -
@@ -166,7 +172,7 @@ Figures from run CI 960296f (``bash .ci/run`` on a clean clone of commit 960296f
 
 The second harmonic is at least 35.5 dB below the fundamental over ten mismatch samples at tt. One calibration step on transistors at tt (code 16 to 24) raised the envelope by 19.6 mV, and both comparator decisions named the right code.
 
-With en high and no RF, both switch gates rest low at ss_cold (0.08 mV) but one rests at 1.23 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.42 V, above its rating; the turn-off is not soft yet. After en falls, the vdd_pa pin rings to 1.62 V through its bond wire, which is the lv peak over power-down above. At the crossings of the specification's ranges (``doc/crossings.rst``) power-down current reaches 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V.
+With en high and no RF, both switch gates rest low at ss_cold (0.55 mV) but one rests at 1.23 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.45 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.318 V, is the driver rail switch's gate at vdd against its discharged rail. At the crossings of the specification's ranges (``doc/crossings.rst``) power-down current reaches 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V.
 
 Plots
 -----

@@ -127,6 +127,6 @@ Benches
 
 **The wake bench took more than its 20 minutes at tt.** It ran a 120 ns steady run for the final power and then a 310 ns wake run, 430 ns of the whole PA with the bond wires, which did not finish within the bench's 20-minute time-out at tt in the last CI run whose report was read (before commit 3aa3901). The bench is now one run of 240 ns from power-down with en rising at 10 ns and steps of at most 4 ps, and ``benches/measure.py wake`` takes the final power from that run's last ten cycles, refusing it unless a window 20 ns earlier agrees within 0.05 dB (DR-19). In a whole run signoff was seen to start the runs in the order of the rows that need them, so the chain rows, the longest run, come first among the project's own rows in ``signoff/korbal.toml``.
 
-**Long runs came close to their time-outs, and CI took 62 minutes.** In run W-080f56e calstep took 1782 s and chain 1807 s against time-outs of about 30 and 40 minutes, and the former wake deck did not finish at tt and ff_hot. With the bond wires and the extracted core the whole PA costs 6 to 8 s of CPU per simulated ns, and signoff starts runs in the order of the rows, so the project's own chain and calstep start last. The time-outs now follow the measured times (calstep and chain 60, wake 45 minutes), and the drawn blocks' configurations run beside the whole PA's. Run CI 960296f still took 3717 s against the aim of 45 minutes; it is listed in ``signoff/pending`` (ci_wall_time).
+**Long runs came close to their time-outs, and CI took 62 minutes.** In run W-080f56e calstep took 1782 s and chain 1807 s against time-outs of about 30 and 40 minutes, and the former wake deck did not finish at tt and ff_hot. With the bond wires and the extracted core the whole PA costs 6 to 8 s of CPU per simulated ns, and signoff starts runs in the order of the rows, so the project's own chain and calstep start last. The time-outs now follow the measured times (calstep and chain 60, wake 45 minutes), and the drawn blocks' configurations run beside the whole PA's. Run CI 960296f still took 3717 s against the aim of 45 minutes, and run CI a7de738, with the drive bench added and the wake run at ff_hot taking 2407 s, took 4131 s; it is listed in ``signoff/pending`` (ci_wall_time).
 
 **ngspice printed two points at one breakpoint.** With eight digits, two time points of one mismatch sample printed equal, and the measurement refused the file, so the second-harmonic row lost a sample. The decks now print twelve digits, and the measurement keeps the later of two equal times while still refusing time that goes backwards.

@@ -23,24 +23,24 @@ korbal is a 2.44 GHz differential class-E power amplifier hard IP in IHP SG13G2 
 
 ## Results
 
-The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.66 dBm into 50 ohm, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles, PAE is 16% against 25%, DC power is 277 mW against 200 mW, the driver's rail leaks 47 uA at the supply crossing, and the shutdown is not yet sequenced, so the vdd_pa pin rings to 1.62 V after en falls. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
+The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.66 dBm into 50 ohm, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 277 mW against 200 mW, the driver's rail leaks 47 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.45 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
 
-Run CI 960296f is `bash .ci/run` on a clean clone of commit 960296f, 2026-12-23 from 19:07 to 20:09 UTC (3717 s), on 8 cores with an empty HOME. pytest passed 43 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.66 dBm at tt (276.9 mW, 16.37% PAE, 136 mW in the driver, 56.3% duty cycle at the switch gates) and 17.45 dBm at ff_hot (369.9 mW, 14.78%, 183 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 35.25 ns at tt and 19.26 ns at ff_hot and no settled output at the slow corners. The chain's lv peak, 1.624 V, is the vdd_pa pin ringing after en falls (design notes, supplies and shutdown). The commits after 960296f change only documents, the results-table tool and its test.
+Run CI a7de738 is `bash .ci/run` on a clean clone of commit a7de738, 2026-12-24 from 00:53 to 02:02 UTC (4131 s), on 8 cores with an empty HOME. pytest passed 45 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.66 dBm at tt (276.9 mW, 16.37% PAE, 136 mW in the driver, 56.3% duty cycle at the switch gates) and 17.45 dBm at ff_hot (369.9 mW, 14.77%, 183 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 39.34 ns at tt and 21.31 ns at ff_hot (35.25 and 19.26 ns before the delayed driver enable) and no settled output at the slow corners. The drive bench's duty rows, new in this run, miss at every corner. The chain's peaks, 1.318 V lv (the rail switch's gate-drain voltage in power-down, its gate at vdd) and 2.438 V hv, meet their rows; they were 1.624 and 3.288 V in run CI 960296f, when the pin rang after en fell. The commits after a7de738 change only documents and `signoff/pending`'s text.
 
 | row | figure | worst | at | limit | status | from | run |
 |---|---|---|---|---|---|---|---|
-| main_typ | pa.pout_dbm | 16.66 dBm | tt | at least 16 dBm | met | schematic | CI 960296f |
+| main_typ | pa.pout_dbm | 16.66 dBm | tt | at least 16 dBm | met | schematic | CI a7de738 |
 | main_corners | pa.pout_dbm | | | at least 16 dBm | pending, no value at one or more corners | | |
 | pout | pa.pout_dbm | | | at least 16 dBm | pending, no value at one or more corners | | |
 | pae | pa.pae_pct | | | at least 25 % | pending, no value at one or more corners | | |
-| pdc | pa.pdc_mw | 276.89 mW | tt | at most 200 mW | pending | schematic | CI 960296f |
-| stress_lv | stress.lv_peak_v | 1.209 V | ff_hot code=0 | at most 1.32 V | met | schematic | CI 960296f |
-| stress_hv | stress.hv_peak_v | 2.349 V | ff_hot code=0 | at most 3.63 V | met | schematic | CI 960296f |
+| pdc | pa.pdc_mw | 276.9 mW | tt | at most 200 mW | pending | schematic | CI a7de738 |
+| stress_lv | stress.lv_peak_v | 1.209 V | ff_hot code=0 | at most 1.32 V | met | schematic | CI a7de738 |
+| stress_hv | stress.hv_peak_v | 2.349 V | ff_hot code=0 | at most 3.63 V | met | schematic | CI a7de738 |
 | wake | wake.wake_ns | | | at most 200 ns | pending, no value at one or more corners | | |
-| sleep | sleep.ipd_ua | 1.335 uA | ff_hot | at most 5 uA | met | schematic | CI 960296f |
+| sleep | sleep.ipd_ua | 1.336 uA | ff_hot | at most 5 uA | met | schematic | CI a7de738 |
 | cal | model.cal_err_db | | | at most 0.5 dB | pending, not built | | |
-| startup | inbias.settle_ns | 46.31 ns | ss_hot | at most 100 ns | met | schematic | CI 960296f |
-| stability | inbias.pm_deg | 85.6213 deg | ss_cold | at least 45 deg | met | schematic | CI 960296f |
+| startup | inbias.settle_ns | 59.43 ns | ss_hot | at most 100 ns | met | schematic | CI a7de738 |
+| stability | inbias.pm_deg | 85.6213 deg | ss_cold | at least 45 deg | met | schematic | CI a7de738 |
 | model_match | model.model_err_db | | | at most 0.5 dB | pending, not built | | |
 | logic_bench | logic.failures | | | at most 0  | pending, not built | | |
 | logic_reset | logic.reset_unknowns | | | at most 0  | pending, not built | | |
@@ -50,26 +50,28 @@ Run CI 960296f is `bash .ci/run` on a clean clone of commit 960296f, 2026-12-23 
 | flow_slow_hold | flow.slow_hold_slack_ns | | | at least 0 ns | pending, not built | | |
 | flow_fast_setup | flow.fast_setup_slack_ns | | | at least 0 ns | pending, not built | | |
 | flow_fast_hold | flow.fast_hold_slack_ns | | | at least 0 ns | pending, not built | | |
-| h2 | pa.h2_supp_db | 35.49 dBc | tt sample 10 | at least 30 dBc | met (stretch) | schematic | CI 960296f |
+| h2 | pa.h2_supp_db | 33.99 dBc | tt sample 2 | at least 30 dBc | met (stretch) | schematic | CI a7de738 |
 | cal_time | model.done_us | | | at most 10 us | pending, not built (stretch) | | |
-| chain_stress_lv | chain.lv_peak_v | 1.624 V | ff_hot | at most 1.32 V | pending | schematic | CI 960296f |
-| chain_stress_hv | chain.hv_peak_v | 3.288 V | ff_hot | at most 3.63 V | met | schematic | CI 960296f |
-| comparator_offset | strongarm.offset_mv | 1.36581 mV | tt, sigma of 10 samples | at most 0.7 mV | pending | schematic | CI 960296f |
-| comparator_polarity | strongarm.polarity_ok | 1  | tt | at least 1  | met | schematic | CI 960296f |
-| comparator_decision | strongarm.decide_ns | 1.95934 ns | ss_cold | at most 2 ns | met | schematic | CI 960296f |
-| calstep_verdict | calstep.verdict_ok | 1  | tt | at least 1  | met | schematic | CI 960296f |
-| rf_absent_gates_low | rfstart.gate_rest_v | 1.23184 V | ff_hot | at most 0.1 V | pending | schematic | CI 960296f |
-| rf_start_stack_lv | rfstart.stack_lv_v | 1.19687 V | ff_hot | at most 1.32 V | met | schematic | CI 960296f |
-| rf_start_stack_hv | rfstart.stack_hv_v | 4.42085 V | ff_hot | at most 3.63 V | pending | schematic | CI 960296f |
-| stack_on_resistance | stack.ron_ohm | 1.1382 ohm | ss_hot | at most 1.3 ohm | met | schematic | CI 960296f |
-| bank_range | stack.range_pct | 16.3957 % | ff_hot | at least 15 % | met | schematic | CI 960296f |
-| stack_even_mode_floor | stack.cd0_even_pf | 2.37144 pF | ff_hot | at least 2.2 pF | met | schematic | CI 960296f |
+| chain_stress_lv | chain.lv_peak_v | 1.318 V | ff_hot | at most 1.32 V | met | schematic | CI a7de738 |
+| chain_stress_hv | chain.hv_peak_v | 2.438 V | ff_hot | at most 3.63 V | met | schematic | CI a7de738 |
+| comparator_offset | strongarm.offset_mv | 1.36581 mV | tt, sigma of 10 samples | at most 0.7 mV | pending | schematic | CI a7de738 |
+| comparator_polarity | strongarm.polarity_ok | 1  | tt | at least 1  | met | schematic | CI a7de738 |
+| comparator_decision | strongarm.decide_ns | 1.95934 ns | ss_cold | at most 2 ns | met | schematic | CI a7de738 |
+| calstep_verdict | calstep.verdict_ok | 1  | tt | at least 1  | met | schematic | CI a7de738 |
+| drive_duty_high | drive.duty_pct | 100 % | ss_hot | at most 53 % | pending | schematic | CI a7de738 |
+| drive_duty_low | drive.duty_low_pct | 21.4371 % | ss_cold | at least 47 % | pending | schematic | CI a7de738 |
+| rf_absent_gates_low | rfstart.gate_rest_v | 1.23178 V | ff_hot | at most 0.1 V | pending | schematic | CI a7de738 |
+| rf_start_stack_lv | rfstart.stack_lv_v | 1.26084 V | ff_hot | at most 1.32 V | met | schematic | CI a7de738 |
+| rf_start_stack_hv | rfstart.stack_hv_v | 4.45346 V | ff_hot | at most 3.63 V | pending | schematic | CI a7de738 |
+| stack_on_resistance | stack.ron_ohm | 1.1382 ohm | ss_hot | at most 1.3 ohm | met | schematic | CI a7de738 |
+| bank_range | stack.range_pct | 16.396 % | ff_hot | at least 15 % | met | schematic | CI a7de738 |
+| stack_even_mode_floor | stack.cd0_even_pf | 2.37145 pF | ff_hot | at least 2.2 pF | met | schematic | CI a7de738 |
 
-The table was generated by `tools/results_table.py` from that run's `build/signoff/korbal/spec/values.csv`. Worst means the value furthest towards the row's limit over every corner, code and mismatch sample that the row covers; the comparator_offset row is judged by signoff on the sigma of its ten samples. The from column is signoff's own word, which reads schematic whenever any block of a run is simulated from its schematic; in every whole-PA run here switch_pair, cap_bank and drv_final were simulated from their extracted netlists and the other blocks from their schematics (signoff's notes in the run name the blocks taken from SPICE). Rows of the project's own follow the locked ones.
+The table was generated by `tools/results_table.py` from run CI a7de738's `build/signoff/korbal/spec/values.csv`. Worst means the value furthest towards the row's limit over every corner, code and mismatch sample that the row covers; the comparator_offset row is judged by signoff on the sigma of its ten samples. The from column is signoff's own word, which reads schematic whenever any block of a run is simulated from its schematic; in every whole-PA run here switch_pair, cap_bank and drv_final were simulated from their extracted netlists and the other blocks from their schematics (signoff's notes in the run name the blocks taken from SPICE). Rows of the project's own follow the locked ones.
 
 ## Output power at the slow corners
 
-Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's principal risk. The stack bench, kept in the project and run in CI, gives 1.138 ohm per half at ss_hot (0.765 to 1.138 ohm over the corners) and 2.98 to 3.05 pF per drain at code 16, with 2.37 pF or more at code 0 (run CI 960296f). Those figures meet the stack's own rows, yet the whole PA gives no settled output at the slow corners: with the 1 nH bond wires the switch gates toggle near 0.6 GHz in common, and even with an ideal supply the first-cut driver's DC-coupled taper skews its duty cycle until neither switch turns fully off (attempt 5 in `doc/design_notes.rst`, with six variants of the taper and load, none of which held the rhythm). A driver that restores its duty cycle next to the switch gates, with a rest state that does not bias the RF path, is the fix that remains.
+Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's principal risk. The stack bench, kept in the project and run in CI, gives 1.138 ohm per half at ss_hot (0.765 to 1.138 ohm over the corners) and 2.98 to 3.05 pF per drain at code 16, with 2.37 pF or more at code 0 (run CI a7de738). Those figures meet the stack's own rows, yet the whole PA gives no settled output at the slow corners: with the 1 nH bond wires the switch gates toggle near 0.6 GHz in common, and even with an ideal supply the first-cut driver's DC-coupled taper skews its duty cycle until neither switch turns fully off (attempt 5 in `doc/design_notes.rst`, with six variants of the taper and load, none of which held the rhythm). The drive bench (`benches/drive.sp`, rows drive_duty_high and drive_duty_low) runs the whole driver alone in about 1.5 minutes a corner and shows the skew growing in the fifth taper stage and the final; attempt 6 (a duty-cycle loop, an RF detector, a split-gate final, and sizing for 50% at tt and ff_hot, which cost 0.25 dB at tt in the whole PA) is recorded there too, none kept. A driver that restores its duty cycle next to the switch gates, with a rest state that the driver's own ringing cannot release, is the fix that remains.
 
 ## Crossings and mismatch
 
@@ -81,19 +83,20 @@ Two faults are planted by signoff in a copy of the project: `tests/faults/divide
 
 ## Run time
 
-The whole of `.ci/run` took 3717 s (62 minutes) of wall time on 8 cores in run CI 960296f, of which the korbal configuration's spec check took 3542 s; the drawn blocks' configurations ran beside it and ended within its first fifteen minutes. That is over the aim of 45 minutes (DR-29; listed in `signoff/pending` as ci_wall_time). The longest path is the row order: signoff starts runs in the order of the rows that need them, so the project's own chain and calstep runs, about 25 minutes each, start only after the locked rows' 26 runs have started. Each ngspice run uses one thread; the figures below are the elapsed times of each run folder in that run (run.sp written to run.log closed), with up to eight runs sharing the machine, so they are CPU times.
+The whole of `.ci/run` took 4131 s (69 minutes) of wall time on 8 cores in run CI a7de738, of which the korbal configuration's spec check took 3927 s; the drawn blocks' configurations ran beside it. That is over the aim of 45 minutes (DR-29; listed in `signoff/pending` as ci_wall_time). The longest path is the row order: signoff starts runs in the order of the rows that need them, so the project's own calstep run, about 25 minutes, started only at 01:34, 41 minutes into the run. Each ngspice run uses one thread; the figures below are the elapsed times of each run folder in that run (run.sp written to run.log closed), with up to eight runs sharing the machine, so they are CPU times.
 
 | bench | runs in CI | seconds a run | CPU minutes in all |
 |---|---|---|---|
-| pa | 4 corners and 10 mismatch samples at tt, 70 ns each | 411 at tt, 485 at ff_hot | 97 |
-| wake | 4 corners, 240 ns each from power-down | 1499 at tt, 1957 at ff_hot | 89 |
-| stress | ff_hot, codes 0, 16 and 31, 102 ns each | 688 to 764 | 36 |
-| calstep | tt, 275 ns | 1653 | 28 |
-| chain | ff_hot, 210 ns with every node saved | 1525 | 25 |
-| strongarm | 4 corners and 10 mismatch samples at tt | 73 to 117 | 23 |
-| rfstart | ff_hot and ss_cold, 130 ns each | 638 at ff_hot | 15 |
-| inbias | 4 corners | 96 to 177 | 8 |
-| sleep | ff_hot, and once more under the planted fault | 150 | 2 |
+| pa | 4 corners and 10 mismatch samples at tt, 70 ns each | 436 to 639 | 132 |
+| wake | 4 corners, 240 ns each from power-down | 1206 to 2407 | 106 |
+| stress | ff_hot, codes 0, 16 and 31, 102 ns each | 768 to 822 | 39 |
+| chain | ff_hot, 210 ns with every node saved | 1757 | 29 |
+| calstep | tt, 275 ns | 1515 | 25 |
+| strongarm | 4 corners and 10 mismatch samples at tt | 97 to 150 | 30 |
+| rfstart | ff_hot and ss_cold, 130 ns each | 626 at ff_hot, 264 at ss_cold | 15 |
+| inbias | 4 corners | 89 to 155 | 8 |
+| drive | 4 corners, 60 ns of the driver alone | 96 to 136 | 7 |
+| sleep | ff_hot, and once more under the planted fault | 121 | 4 |
 | stack | 4 corners, operating point and AC | 1 | 0 |
 
 At these rates the whole PA costs 6 to 8 s of CPU per simulated ns (6 at tt, up to 8 at ff_hot) with the bond wires and the extracted core.
