@@ -52,6 +52,10 @@ xboost_p4 casc_p gate_p cap_cmim w=56u l=56u
 xboost_p5 casc_p gate_p cap_cmim w=56u l=56u
 xboost_p6 casc_p gate_p cap_cmim w=56u l=56u
 xboost_p7 casc_p gate_p cap_cmim w=56u l=56u
+xboost_p8 casc_p gate_p cap_cmim w=56u l=56u
+xboost_p9 casc_p gate_p cap_cmim w=56u l=56u
+xboost_p10 casc_p gate_p cap_cmim w=56u l=56u
+xboost_p11 casc_p gate_p cap_cmim w=56u l=56u
 rtap_p tap casc_p 10k
 
 * half n: switch units with their drains on a resistive load near the class-E optimum
@@ -98,4 +102,8 @@ xboost_n4 casc_n gate_n cap_cmim w=56u l=56u
 xboost_n5 casc_n gate_n cap_cmim w=56u l=56u
 xboost_n6 casc_n gate_n cap_cmim w=56u l=56u
 xboost_n7 casc_n gate_n cap_cmim w=56u l=56u
+xboost_n8 casc_n gate_n cap_cmim w=56u l=56u
+xboost_n9 casc_n gate_n cap_cmim w=56u l=56u
+xboost_n10 casc_n gate_n cap_cmim w=56u l=56u
+xboost_n11 casc_n gate_n cap_cmim w=56u l=56u
 rtap_n tap casc_n 10k

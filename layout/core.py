@@ -331,6 +331,8 @@ def switch_pair(layout):
 UNIT_SIDE = [5.42, 7.67, 10.84, 15.33, 21.68]
 MID_SIDE = [7.67, 10.84, 15.33, 21.68, 30.66]
 SWITCH_FINGER = 5.5
+# bit 4 conducts at the reset code, so its switch is twice the binary width
+SWITCH_FINGERS = [4, 8, 16, 32, 128]
 BANK_STRIPE = 1.7
 # the gate bar reaches this far left of the Activ, to the gate resistor
 GATE_REACH = 1.16
@@ -358,7 +360,8 @@ def bank_switch(layout, bit):
     """A bank switch with the node stripe below its fingers (up to Metal5), the mid
     stripe above its gate bar (up to TopMetal1) and the gate bar reaching left on Metal3.
     Returns the cell, its width and the node, gate and mid boxes in its own um."""
-    device = pcell(layout, "nmosHV", w=f"{4 * SWITCH_FINGER * 2 ** bit:.1f}u", l="0.45u", ng=4 * 2 ** bit)
+    fingers = SWITCH_FINGERS[bit]
+    device = pcell(layout, "nmosHV", w=f"{fingers * SWITCH_FINGER:.1f}u", l="0.45u", ng=fingers)
     unit = Sheet(layout, f"bank_switch{bit}")
     unit.place(device)
     node, gate, mid = split_fingers(unit, device, BANK_STRIPE, BANK_STRIPE)

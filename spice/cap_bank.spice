@@ -70,7 +70,7 @@ Xrmid4 bias4 mid4 vss rppd w=0.5u l=39u
 Xcap_p4 drain_p node_p4 cap_cmim w=21.68u l=21.68u
 Xcap_n4 drain_n node_n4 cap_cmim w=21.68u l=21.68u
 Xcap_mid4 mid4 vss cap_cmim w=30.66u l=30.66u
-Xsw_p4 node_p4 gate_p4 mid4 vss sg13_hv_nmos w=352u l=0.45u ng=64
-Xsw_n4 node_n4 gate_n4 mid4 vss sg13_hv_nmos w=352u l=0.45u ng=64
+Xsw_p4 node_p4 gate_p4 mid4 vss sg13_hv_nmos w=704u l=0.45u ng=128 ; twice binary: on at the reset code, its loss counts at vdd 1.08 V and 85 C
+Xsw_n4 node_n4 gate_n4 mid4 vss sg13_hv_nmos w=704u l=0.45u ng=128
 
 .ends cap_bank

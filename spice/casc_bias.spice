@@ -22,13 +22,14 @@ Xdiv_bot tap vss vss rppd w=1u l=59u ; about 15 kohm, under 100 uA at ff_hot
 Xtap_dec tap vss cap_cmim w=60u l=60u ; 5.4 pF, the two halves' restore currents cancel here
 
 * power-down pull-downs
-Xdown_p casc_p enb vss vss sg13_hv_nmos w=32u l=0.45u ng=8 ; with the tap's pull-down, about 45 pF to vss within about 25 ns
-Xdown_n casc_n enb vss vss sg13_hv_nmos w=32u l=0.45u ng=8
+Xdown_p casc_p enb vss vss sg13_hv_nmos w=64u l=0.45u ng=16 ; about 65 pF to vss within about 25 ns, with less help from the narrower restores
+Xdown_n casc_n enb vss vss sg13_hv_nmos w=64u l=0.45u ng=16
 Xtap_dn tap enb vss vss sg13_hv_nmos w=40u l=0.45u ng=10 ; the restores carry the cascode gates' off-phase level down with the tap
 
 * boost, half p
-* 8 x 4.7 pF against about 9.5 pF of cascode gate lifts the on-phase gate by about 0.7 V
-* at ss_hot. Half of it gave 0.4 dB less output power there.
+* 12 x 4.7 pF against about 9.5 pF of cascode gate lifts the on-phase gate by about 0.6 V
+* at 85 C with vdd_pa at 0.95 V. 8 gave 0.4 dB more than 4 at ss_hot, and 12 about 0.1 dB
+* more than 8 at tt, 85 C with both supplies at their minima.
 Xboost_p0 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p1 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p2 casc_p gate_p cap_cmim w=56u l=56u
@@ -37,6 +38,10 @@ Xboost_p4 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p5 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p6 casc_p gate_p cap_cmim w=56u l=56u
 Xboost_p7 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p8 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p9 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p10 casc_p gate_p cap_cmim w=56u l=56u
+Xboost_p11 casc_p gate_p cap_cmim w=56u l=56u
 
 * boost, half n
 Xboost_n0 casc_n gate_n cap_cmim w=56u l=56u
@@ -47,14 +52,22 @@ Xboost_n4 casc_n gate_n cap_cmim w=56u l=56u
 Xboost_n5 casc_n gate_n cap_cmim w=56u l=56u
 Xboost_n6 casc_n gate_n cap_cmim w=56u l=56u
 Xboost_n7 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n8 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n9 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n10 casc_n gate_n cap_cmim w=56u l=56u
+Xboost_n11 casc_n gate_n cap_cmim w=56u l=56u
 
 * restore
 * Each gate is returned to the tap by an hv nmos whose gate is its own half's drain.
 * While the half is off its drain is 2 to 4 V, far above the restore's threshold of
 * 0.9 V with its source 1 V above the substrate, so it clamps the off-phase level to
 * the tap. While the half conducts the drain is near vss and the restore is off.
-Xrestore_p tap drain_p casc_p vss sg13_hv_nmos w=200u l=0.45u ng=40 ; 0.45 pF on the drain
-Xrestore_n tap drain_n casc_n vss sg13_hv_nmos w=200u l=0.45u ng=40
+* The switch turns on while its drain is still near its peak, so the restore also conducts
+* for part of the rising edge and bleeds the boost into the tap. 75 um leaves the on-phase
+* level higher than 200 um did, and still pulls the gate up fast enough when a drain flies
+* up as RF starts or stops (50 um let a cascode see about 10% more there).
+Xrestore_p tap drain_p casc_p vss sg13_hv_nmos w=75u l=0.45u ng=15
+Xrestore_n tap drain_n casc_n vss sg13_hv_nmos w=75u l=0.45u ng=15
 
 * dc level without RF
 * 100 kohm holds the gates at the tap when the drains are still. Against the restore it

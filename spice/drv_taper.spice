@@ -21,9 +21,11 @@ XSLN sleep en_slow vss vss sg13_hv_nmos w=60u l=0.45u ng=6
 XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 
 * rail switch
-* 12 mm for the boosted final stage's current, about 170 mA at tt.
+* 36 mm at L 0.2 um drops about half as much as 12 mm at 0.13 um under the driver's
+* 140 mA at tt, which the switch gates' swing gains back, and leaks less where vdd is
+* 20 mV below vdd_pa in power-down.
 * Its gate at vdd in power-down reverses its Vgs by vdd - vdd_pa to cut leakage
-XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=12000u l=0.13u ng=1200
+XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=36000u l=0.2u ng=3600
 
 * rail decoupling
 * about 260 pF, it carries the final stage's edge current
