@@ -49,7 +49,7 @@ stage:
 	signoff sim design/stage.toml stage --corner ss_hot,ss_cold,tt,ff_hot --at wout=33u,36u,39u --out build/stage -j 4
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSINGS = ss_cold_max,ff_hot_min,ff_hot_cross,ff_hot_wcs,ss_hot_bcs,ss_cold_bcs
+CROSSINGS = ss_cold_max,ff_hot_min,tt_hot_min,ff_hot_cross,ff_hot_wcs,ss_hot_bcs,ss_cold_bcs
 crossings:
 	signoff sim design/crossings.toml stack inbias strongarm sleep stress pa --corner $(CROSSINGS) --samples 0 --out build/crossings
 

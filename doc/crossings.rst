@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification's ranges allow corners that the locked four do not hold: the slow process at -40 C with both supplies at their maxima, the fast process at 85 C with both supplies at their minima, vdd at 1.08 V with vdd_pa at 1.1 V on the fast process at 85 C, and the passives' corners against the transistors' (res, cap and hbt wcs with ff, bcs with ss). ``make crossings`` runs each block's shortest bench once at those corners, outside CI; its configuration is ``design/crossings.toml``, which adds the six corners below to ``signoff/korbal.toml``.
+The specification's ranges allow corners that the locked four do not hold: the slow process at -40 C with both supplies at their maxima, the fast and typical processes at 85 C with both supplies at their minima, vdd at 1.08 V with vdd_pa at 1.1 V on the fast process at 85 C, and the passives' corners against the transistors' (res, cap and hbt wcs with ff, bcs with ss). ``make crossings`` runs each block's shortest bench once at those corners, outside CI; its configuration is ``design/crossings.toml``, which adds the seven corners below to ``signoff/korbal.toml``, and holds output power at tt_hot_min as a row of its own (crossing_pout_tt_hot_min, at least 16 dBm).
 
 Run crossings-9ea3b1d is ``make crossings`` on the design of commit 9ea3b1d (switch_pair, cap_bank and drv_final from their extracted layouts, the rest from schematics), 2026-12-23 from about 17:06 to 17:47 UTC on 8 cores, without mismatch samples. The make target exits non-zero because rows miss; every figure below is from that run's ``build/crossings`` (its ``spec/table.md`` and the bench lines it printed).
 
@@ -26,6 +26,12 @@ Run crossings-9ea3b1d is ``make crossings`` on the design of commit 9ea3b1d (swi
      - 1.08 V
      - 0.95 V
      - bcs
+   * - tt_hot_min
+     - tt
+     - 85 C
+     - 1.08 V
+     - 0.95 V
+     - typical
    * - ff_hot_cross
      - ff
      - 85 C
@@ -147,10 +153,41 @@ The pa bench's printed figures where it settled: ss_cold_max 17.83 dBm, 344.4 mW
 What the crossings show
 -----------------------
 
-- **Sleep at vdd 1.08 V with vdd_pa 1.1 V: 47.1 uA against 5 uA.** This is DR-28 as the review predicted: the driver rail's sg13_lv pmos header has its gate at vdd in power-down, 20 mV below its source, and leaks. It is not mended; the rail device is listed in ``signoff/pending`` (case_rail_reverse_bias), with the crossing as its own entry.
-- **Output power at ff_hot_min: 15.90 dBm.** With vdd_pa at its minimum the fast process gives 0.1 dB less than the limit. The slow-corner work on the driver and the stack (design notes, output power at the slow corners) applies here too; it is listed in ``signoff/pending``.
+- **Sleep at vdd 1.08 V with vdd_pa 1.1 V: 47.1 uA against 5 uA (39.1 uA in run V-f1d9d0e).** This is DR-28 as the review predicted: the driver rail's sg13_lv pmos header has its gate at vdd in power-down, 20 mV below its source, and leaks. It is not mended; the rail device is listed in ``signoff/pending`` (case_rail_reverse_bias), with the crossing as its own entry.
+- **Output power at ff_hot_min: 15.90 dBm.** With vdd_pa at its minimum the fast process gave 0.1 dB less than the limit. The design of commit f1d9d0e gives 16.13 dBm there (run V-f1d9d0e, below).
 - **No settled output at ss_hot_bcs and ss_cold_bcs**, the same failure as at the locked slow corners (the driver's duty cycle, design notes, attempt 5); listed in ``signoff/pending``.
 - Every stress, start-up, stability, comparator and stack row holds at all six crossings. The largest hv stress, 3.228 V, is at ss_cold_bcs, where the smaller bcs drain capacitance lets the drains swing further.
+
+Typical transistors at 85 C
+---------------------------
+
+The corner tt_hot_min came after run crossings-9ea3b1d, and the whole of ``make crossings`` has not been run with it. Its pa row was run alone: ``signoff sim design/crossings.toml pa --corner tt_hot_min --samples 0`` gave 15.72 dBm, 237.2 mW and 57.2% duty on commit b23240b, below the limit. The design was then changed (design notes, output power at the slow corners), and run V-f1d9d0e (``signoff sim`` in the working tree of commit f1d9d0e, without mismatch samples) gives:
+
+.. list-table:: Crossing figures of run V-f1d9d0e
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - Status
+   * - pa
+     - tt_hot_min
+     - 16.01 dBm, 251.8 mW, 15.44% PAE, 57.4% duty
+     - crossing_pout_tt_hot_min met by 0.01 dB; PAE and DC power missed as at every corner
+   * - pa
+     - ff_hot_min
+     - 16.13 dBm, 263.0 mW, 15.21% PAE
+     - output power met (15.90 dBm in run crossings-9ea3b1d)
+   * - sleep
+     - ff_hot_cross, ff_hot_min
+     - 39.1 uA, 2.31 uA
+     - missed at ff_hot_cross (47.1 uA in run crossings-9ea3b1d)
+   * - stack
+     - ss_hot_bcs, ff_hot_cross
+     - range 15.38% and 16.34%, even-mode floor 2.397 and 2.345 pF, 1.140 and 0.903 ohm
+     - met
+
+The other benches and corners of the table above have not been rerun on this design.
 
 Comparator offset at the slow and fast corners
 ----------------------------------------------

@@ -94,6 +94,12 @@ Output power at ss_hot and ss_cold is the design's principal risk. The three att
 
 The stack's loss resistance at ss_hot is 1.46 ohm per half in attempt 2 (2.01 ohm in attempt 3), and the drains carry about 2.9 pF per half at code 16, against 1.3 pF in the plan. The whole PA falls short of the block bench mainly through the driver's edges and duty cycle at the slow corners. ``design/sizing.py --cout-pf 1.0 1.5 1.84 2.2`` shows why the drains swing so little. With the lumped balun, a class-E match needs 1.30 pF per drain at a 1.0 pF output cmim and only 0.15 pF at the 1.84 pF that the block bench found best, so with 2.9 pF on each drain no output cmim gives a class-E load. The drains then peak at 2.3 to 2.9 V instead of about 3.6 times vdd_pa, and the balun circulates current to resonate out the excess. Less drain capacitance for the same loss resistance is therefore worth more than any other change. The next levers are a cascode-gate restore that clamps (an nmos gated by its own half's drain gave 0.25 dB more at ss_hot in a block bench), and a rest state for the driver that leaves its trip points free for duty cycle.
 
+**Typical transistors at 85 C with both supplies at their minima gave 15.72 dBm.** The locked tt corner sits at 27 C with vdd_pa at 1.0 V, and the crossings held no typical corner, so the miss showed only when the crossing tt_hot_min (tt, 85 C, vdd 1.08 V, vdd_pa 0.95 V) was added to ``design/crossings.toml`` with a pa row of its own, crossing_pout_tt_hot_min. The pa bench there (``signoff sim design/crossings.toml pa --corner tt_hot_min --samples 0``, commit b23240b) gave 15.72 dBm, 237.2 mW and 57.2% duty. The stage bench with its stiff drive gave 16.48 dBm at the same crossing, so the whole PA lost 0.76 dB in the drive. With the stage bench's edges, swing and duty made parameters in a scratch copy (not kept), 70 ps edges cost 0.31 dB there, a swing of 0.91 V against 0.95 V 0.08 dB, and 57% duty 0.03 dB. The pa run's waveforms show why the rising edge is slow. The switch turns on while its drain is still near its 2.2 V peak, and the drain-gated restore, still on, pulls the rising cascode gate back to the tap, so the switch gate sees much of the boost cmims' 38 pF and creeps from 0.6 to 0.87 V over about 100 ps. The cascode gate then swung only between 0.90 and 1.47 V, against a tap of 1.08 V.
+
+About 45 variants were run on the pa bench at this crossing in scratch worktrees (not kept), each also at tt where it looked useful, against two limits of this work: DC power at tt may not rise past 304.6 mW (a tenth over 276.9 mW), and no listed miss may worsen by more than a tenth. The restore at 100 and 50 um gave +0.09 and +0.12 dB, and 12 and 16 boost cmims a half +0.09 and +0.1 dB more. A final stage of 2 mm and 4.5 mm with a fifth taper stage 1.5 times wider gave only +0.08 dB for 25 mW more at tt. Twice the rail decoupling gave nothing, but a rail switch of twice or three times the width gave +0.07 to +0.09 dB, because its drop under the driver's current came off the switch gates' swing. Bit 4's bank switch at twice its binary width gave +0.03 to +0.05 dB, and an output cmim of 38 um +0.01 dB, which was not kept. Three combinations reached 16 dBm and were left out. A 36 mm rail switch at L 0.13 um would leak three times the 47.1 uA already listed at ff_hot_cross. A 50 um restore put 4.98 V on a cascode when RF starts and stops at ff_hot, against the listed 4.45 V. 16 boost cmims took DC power at tt to 308 mW.
+
+The kept design has a 75 um restore, 12 boost cmims a half, a 36 mm rail switch at L 0.2 um (39.1 uA at ff_hot_cross, 1.55 uA at ff_hot) and bit 4's switch at twice its binary width. Its first chain run at ff_hot, with the boost grown but the cascode pull-downs still 32 um, read 1.356 V on a comparator device across vdd_pa: the larger boost slowed the cascode gates' ramp in power-down, so the stage still drew current when the driver stopped about 43 ns after en fell, and the pin rang. The pull-downs are now 64 um. In run V-f1d9d0e (``signoff sim`` in the working tree of commit f1d9d0e, without mismatch samples) the pa bench gives 16.01 dBm at tt_hot_min, 16.86 dBm, 292.3 mW and 16.28% PAE at tt, 17.59 dBm and 14.64% at ff_hot, and 16.13 dBm at ff_hot_min, where 15.90 dBm was listed; rfstart at ff_hot reads 4.862 V on a cascode and 1.218 V on an lv switch. At 0.01 dB above the limit the crossing has no margin, and the drive's edges are still its largest loss.
+
 Supplies and shutdown
 ---------------------
 
