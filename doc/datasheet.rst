@@ -1,7 +1,7 @@
 korbal datasheet
 ================
 
-korbal is a 2.44 GHz differential class-E power amplifier for IHP SG13G2. It takes a differential 0 dBm drive, delivers its output single-ended into 50 ohm through a 1:1 transformer balun, and tunes its own output tank with a 5-bit capacitor bank each time it starts. This page describes the present design: the drawn switch_pair, cap_bank and drv_final simulated from their extracted netlists, the other blocks as schematics with estimated wire loads, and both supplies fed through bond wires of 1 nH and 0.1 ohm. It does not yet meet its specification: at ss_hot and ss_cold the output does not settle, and PAE and DC power miss at every corner. The balun is a lumped model (2.7 nH windings, k 0.7, Q 11.6) and is not part of the drawn core.
+korbal is a 2.44 GHz differential class-E power amplifier for IHP SG13G2. It takes a differential 0 dBm drive, delivers its output single-ended into 50 ohm through a 1:1 transformer balun, and tunes its own output tank with a 5-bit capacitor bank each time it starts. This page describes the present design: the drawn switch_pair, cap_bank and drv_final simulated from their extracted netlists, the other blocks as schematics with estimated wire loads, and both supplies fed through bond wires of 1 nH and 0.1 ohm. vss must be a down-bonded, low-inductance ground: it is ideal in every figure here, and a bond wire in the ground return is not covered. It does not yet meet its specification: at ss_hot and ss_cold the output does not settle, and PAE and DC power miss at every corner. The balun is a lumped model (2.7 nH windings, k 0.7, Q 11.6) and is not part of the drawn core.
 
 Pins
 ----
@@ -23,8 +23,8 @@ Pins
      - cascode bias, bank gates, detector, logic
    * - vss
      - ground
-     -
-     - the PA's return and the quiet return, joined at the pin
+     - down-bonded, low inductance
+     - the PA's return and the quiet return, joined at the pin; ideal in every figure, and a bond wire in the ground return is not covered
    * - rf_p, rf_n
      - input
      - 0 dBm available, 50 ohm differential
@@ -170,7 +170,7 @@ Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738
      -
      - 0.7 (own row)
 
-The second harmonic is at least 35.5 dB below the fundamental over ten mismatch samples at tt. One calibration step on transistors at tt (code 16 to 24) raised the envelope by 19.6 mV, and both comparator decisions named the right code.
+The second harmonic is at least 35.5 dB below the fundamental over ten mismatch samples at tt. One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
 
 With en high and no RF, both switch gates rest low at ss_cold (0.55 mV) but one rests at 1.23 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.45 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.318 V, is the driver rail switch's gate at vdd against its discharged rail. At the crossings of the specification's ranges (``doc/crossings.rst``) power-down current reaches 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V.
 

@@ -226,3 +226,27 @@ Review of the revised plan
      - moderate
      - New transients are budgeted in seconds per simulated ns, the ff_hot transients are chained after one settle, and device peaks are taken inside the run.
      - the README's run-time table and the wall time of ``.ci/run``
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Crossing tt_hot_min
+     - tt, 85 C, both supplies at their minima: 15.72 dBm; no crossing held typical transistors.
+     - moderate
+     - 75 um restore, 12 boost cmims, 36 mm rail switch at L 0.2 um, bit 4's switch doubled.
+     - crossing_pout_tt_hot_min in ``make crossings``
+   * - Datasheet
+     - A second-harmonic figure above the measured worst, an unsettled calibration step called working, the ground unstated.
+     - minor
+     - The worst measured figure, the step stated as not working, vss stated as ideal and down-bonded.
+     - the results table
+
