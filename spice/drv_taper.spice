@@ -17,7 +17,7 @@ XEDE en_d vss cap_cmim w=32u l=32u
 * The series resistor slows en at this inverter. A sharp edge couples through the inverter
 * and lifts the switch gate a few mV above vdd, past the rail switch's 1.32 V gate-drain rating.
 XSLR en_d en_slow vss rppd w=0.5u l=60u b=0
-XSLN sleep en_slow vss vss sg13_hv_nmos w=60u l=0.45u ng=6
+XSLN sleep en_slow vss vss sg13_hv_nmos w=240u l=0.45u ng=24 ; turns the 36 mm rail switch on within a few ns at ss_cold; with 60 um the switch gates rested high there without RF
 XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 
 * rail switch

@@ -23,7 +23,7 @@ korbal is a 2.44 GHz differential class-E power amplifier hard IP in IHP SG13G2 
 
 ## Results
 
-The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.66 dBm into 50 ohm, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 277 mW against 200 mW, the driver's rail leaks 47 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.45 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
+The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.66 dBm into 50 ohm, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 277 mW against 200 mW, the driver's rail leaks 39 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.45 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
 
 Run CI a7de738 is `bash .ci/run` on a clean clone of commit a7de738, 2026-12-24 from 00:53 to 02:02 UTC (4131 s), on 8 cores with an empty HOME. pytest passed 45 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.66 dBm at tt (276.9 mW, 16.37% PAE, 136 mW in the driver, 56.3% duty cycle at the switch gates) and 17.45 dBm at ff_hot (369.9 mW, 14.77%, 183 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 39.34 ns at tt and 21.31 ns at ff_hot (35.25 and 19.26 ns before the delayed driver enable) and no settled output at the slow corners. The drive bench's duty rows, new in this run, miss at every corner. The chain's peaks, 1.318 V lv (the rail switch's gate-drain voltage in power-down, its gate at vdd) and 2.438 V hv, meet their rows; they were 1.624 and 3.288 V in run CI 960296f, when the pin rang after en fell. The commits after a7de738 change only documents and `signoff/pending`'s text.
 
@@ -75,7 +75,7 @@ Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's prin
 
 ## Crossings and mismatch
 
-`make crossings` ran once at the six crossings of the specification's ranges (run crossings-9ea3b1d), and `make mismatch` ran the comparator's ten samples at ss_cold and ff_hot (run mismatch-ae0c109); both are recorded in `doc/crossings.rst`. At the crossings every stress, start-up, stability, comparator and stack row holds; power-down current is 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V (the rail header of DR-28), output power is 15.90 dBm at ff_hot with both supplies at their minima, and the ss bcs corners do not settle. The comparator's offset sigma is 1.14 mV at ss_cold and 2.40 mV at ff_hot.
+`make crossings` ran once at the six crossings of the specification's ranges (run crossings-9ea3b1d), and `make mismatch` ran the comparator's ten samples at ss_cold and ff_hot (run mismatch-ae0c109); both are recorded in `doc/crossings.rst`. At the crossings every stress, start-up, stability, comparator and stack row holds; power-down current is 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V (the rail header of DR-28), output power is 15.90 dBm at ff_hot with both supplies at their minima, and the ss bcs corners do not settle. The comparator's offset sigma is 1.14 mV at ss_cold and 2.40 mV at ff_hot. A seventh crossing, typical transistors at 85 C with both supplies at their minima (tt_hot_min), has a pa row of its own: it gave 15.72 dBm before the restore, boost, rail switch and bank changes of commit f1d9d0e, and gives 16.01 dBm after them, with 16.13 dBm at ff_hot_min and 39.1 uA at the supply crossing (run V-f1d9d0e, `signoff sim` of pa, sleep and stack only; the whole of `make crossings` has not been rerun).
 
 ## Planted faults
 
