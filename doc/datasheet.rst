@@ -62,7 +62,7 @@ Calibration samples the output envelope, moves the code, and compares the new en
 Performance
 -----------
 
-Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
+Figures from run CI 5484ac7 (``bash .ci/run`` on a clean clone of commit 5484ac7): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, and vss ideal, as a down-bonded, low-inductance ground must be (a bond wire in the ground return is not covered), code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
 
 .. list-table::
    :header-rows: 1
@@ -74,29 +74,29 @@ Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738
      - ff_hot
      - Limit
    * - Output power (dBm)
-     - 16.66
+     - 16.86
      - no value
      - no value
-     - 17.45
+     - 17.59
      - at least 16
    * - PAE (%)
-     - 16.37
+     - 16.27
      - no value
      - no value
-     - 14.77
+     - 14.64
      - at least 25
    * - DC power, both supplies (mW)
-     - 276.9
+     - 292.3
      - no value
      - no value
-     - 369.9
+     - 385.0
      - at most 200 at tt
    * - Driver's share of DC power (mW)
-     - 136
+     - 143
      - no value
      - no value
-     - 183
-     -
+     - 189
+     - 
    * - Duty cycle at the switch gates (%)
      - 56.3
      - no value
@@ -104,28 +104,28 @@ Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738
      - 54.3
      - 50 +- 3 (plan)
    * - Duty cycle, driver alone (%), the two gates
-     - 57.6 / 59.0
-     - 57.1 / 100
-     - 21.4 / 94.4
-     - 54.6 / 55.8
+     - 57.7 / 59.1
+     - 56.7 / 91.5
+     - 26.3 / 78.9
+     - 54.8 / 55.7
      - 47 to 53 (own rows)
    * - Wake to within 1 dB (ns)
-     - 39.34
+     - 55.74
      - no value
      - no value
-     - 21.31
+     - 31.97
      - at most 200
    * - Input-stage settling (ns)
-     - 46.7
-     - 59.4
-     - 58.6
-     - 40.6
+     - 47.5
+     - 60.7
+     - 60.7
+     - 41.0
      - at most 100
    * - Input-stage phase margin (deg)
      - 86.5
      - 86.3
      - 85.6
-     - 87.5
+     - 87.6
      - at least 45
    * - Stack on-resistance per half (ohm)
      - 0.777
@@ -134,11 +134,11 @@ Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738
      - 0.793
      - at most 1.3 (own row)
    * - Drain capacitance at code 16 (pF)
-     - 2.98
-     - 3.02
-     - 3.05
-     - 2.90
-     -
+     - 2.93
+     - 3.00
+     - 3.01
+     - 2.84
+     - 
    * - Comparator decision at 1 mV (ns)
      - 1.19
      - 1.84
@@ -146,22 +146,22 @@ Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738
      - 0.79
      - at most 2 (own row)
    * - Largest lv / hv device peak in steady state (V), codes 0, 16, 31
-     -
-     -
-     -
-     - 1.209 / 2.349
+     - 
+     - 
+     - 
+     - 1.219 / 2.486
      - 1.32 / 3.63
    * - Largest lv / hv device peak over wake, code moves and power-down (V)
-     -
-     -
-     -
-     - 1.318 / 2.438
+     - 
+     - 
+     - 
+     - 1.317 / 2.592
      - 1.32 / 3.63
    * - Power-down current (uA)
-     -
-     -
-     -
-     - 1.34
+     - 
+     - 
+     - 
+     - 1.55
      - at most 5
    * - Comparator offset sigma (mV), 10 samples
      - 1.37
@@ -170,9 +170,9 @@ Figures from run CI a7de738 (``bash .ci/run`` on a clean clone of commit a7de738
      -
      - 0.7 (own row)
 
-The second harmonic is at least 35.5 dB below the fundamental over ten mismatch samples at tt. One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
+Over ten mismatch samples at tt the second harmonic is 33.04 to 55.25 dB below the fundamental, 33.04 dB at worst (sample 2). One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
 
-With en high and no RF, both switch gates rest low at ss_cold (0.55 mV) but one rests at 1.23 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.45 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.318 V, is the driver rail switch's gate at vdd against its discharged rail. At the crossings of the specification's ranges (``doc/crossings.rst``) power-down current reaches 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V.
+With en high and no RF, both switch gates rest low at ss_cold (1.3 mV) but one rests at 1.24 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.75 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.317 V, is the driver rail switch's gate at vdd against its discharged rail. At the crossings of the specification's ranges (``doc/crossings.rst``) power-down current reaches 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (run V-f1d9d0e).
 
 Plots
 -----
