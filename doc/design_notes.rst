@@ -98,7 +98,7 @@ The stack's loss resistance at ss_hot is 1.46 ohm per half in attempt 2 (2.01 oh
 
 About 45 variants were run on the pa bench at this crossing in scratch worktrees (not kept), each also at tt where it looked useful, against two limits of this work: DC power at tt may not rise past 304.6 mW (a tenth over 276.9 mW), and no listed miss may worsen by more than a tenth. The restore at 100 and 50 um gave +0.09 and +0.12 dB, and 12 and 16 boost cmims a half +0.09 and +0.1 dB more. A final stage of 2 mm and 4.5 mm with a fifth taper stage 1.5 times wider gave only +0.08 dB for 25 mW more at tt. Twice the rail decoupling gave nothing, but a rail switch of twice or three times the width gave +0.07 to +0.09 dB, because its drop under the driver's current came off the switch gates' swing. Bit 4's bank switch at twice its binary width gave +0.03 to +0.05 dB, and an output cmim of 38 um +0.01 dB, which was not kept. Three combinations reached 16 dBm and were left out. A 36 mm rail switch at L 0.13 um would leak three times the 47.1 uA already listed at ff_hot_cross. A 50 um restore put 4.98 V on a cascode when RF starts and stops at ff_hot, against the listed 4.45 V. 16 boost cmims took DC power at tt to 308 mW.
 
-The kept design has a 75 um restore, 12 boost cmims a half, a 36 mm rail switch at L 0.2 um (39.1 uA at ff_hot_cross, 1.55 uA at ff_hot) and bit 4's switch at twice its binary width. Its first chain run at ff_hot, with the boost grown but the cascode pull-downs still 32 um, read 1.356 V on a comparator device across vdd_pa: the larger boost slowed the cascode gates' ramp in power-down, so the stage still drew current when the driver stopped about 43 ns after en fell, and the pin rang. The pull-downs are now 64 um. In run V-f1d9d0e (``signoff sim`` in the working tree of commit f1d9d0e, without mismatch samples) the pa bench gives 16.01 dBm at tt_hot_min, 16.86 dBm, 292.3 mW and 16.28% PAE at tt, 17.59 dBm and 14.64% at ff_hot, and 16.13 dBm at ff_hot_min, where 15.90 dBm was listed; rfstart at ff_hot reads 4.862 V on a cascode and 1.218 V on an lv switch, chain at ff_hot 1.317 V lv and 2.548 V hv, and wake at tt 55.74 ns (39.34 ns in run CI a7de738; the cause of the slower wake was not traced). The first clean-clone CI run of this design (run CI 607c5f7) then found both switch gates resting at 0.92 V at ss_cold without RF in rfstart, against 0.55 mV before: the 36 mm rail switch's gate, pulled down by the 60 um hv nmos that served 12 mm, came on slowly at wake, and the cross-coupled input halves settled into the wrong state. That pull-down is now 240 um, and run CI 5484ac7 gives 1.3 mV there, 4.752 V on a cascode at ff_hot in rfstart, 16.86 dBm, 292.3 mW and 16.27% at tt, and 1.317 / 2.592 V over the chain. At 0.01 dB above the limit the crossing has no margin, and the drive's edges are still its largest loss.
+The kept design has a 75 um restore, 12 boost cmims a half, a 36 mm rail switch at L 0.2 um (39.1 uA at ff_hot_cross, 1.55 uA at ff_hot) and bit 4's switch at twice its binary width. Its first chain run at ff_hot, with the boost grown but the cascode pull-downs still 32 um, read 1.356 V on a comparator device across vdd_pa: the larger boost slowed the cascode gates' ramp in power-down, so the stage still drew current when the driver stopped about 43 ns after en fell, and the pin rang. The pull-downs are now 64 um. In run V-f1d9d0e (``signoff sim`` in the working tree of commit f1d9d0e, without mismatch samples) the pa bench gives 16.01 dBm at tt_hot_min, 16.86 dBm, 292.3 mW and 16.28% PAE at tt, 17.59 dBm and 14.64% at ff_hot, and 16.13 dBm at ff_hot_min, where 15.90 dBm was listed; rfstart at ff_hot reads 4.862 V on a cascode and 1.218 V on an lv switch, chain at ff_hot 1.317 V lv and 2.548 V hv, and wake at tt 55.74 ns (39.34 ns in run CI a7de738; the cause of the slower wake was not traced). The first clean-clone CI run of this design (run CI 607c5f7) then found both switch gates resting at 0.92 V at ss_cold without RF in rfstart, against 0.55 mV before: the 36 mm rail switch's gate, pulled down by the 60 um hv nmos that served 12 mm, came on slowly at wake, and the cross-coupled input halves settled into the wrong state. That pull-down is now 240 um, and run CI 5484ac7 gives 1.3 mV there, 4.752 V on a cascode at ff_hot in rfstart, 16.86 dBm, 292.3 mW and 16.27% at tt, and 1.317 / 2.592 V over the chain. The rail switch's gate pull-up was left at 60 um, so in power-down the 36 mm switch turns off slowly: on that chain run its gate has reached only 0.12 V 55 ns after en falls, and how long the rail takes to open was not measured. At 0.01 dB above the limit the crossing has no margin, and the drive's edges are still its largest loss.
 
 Supplies and shutdown
 ---------------------

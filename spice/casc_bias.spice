@@ -6,9 +6,9 @@
 * enb falls at once when en rises, so the bias wakes within a few ns, and rises within
 * about 2 ns when en falls. The pull-downs then ramp the tap and the cascode gates to vss
 * over about 25 ns while the driver keeps switching (en_d in drv_input and drv_taper), so
-* that the stage's current falls from 0.34 A to 0.16 A before the driver stops about 40 ns
-* after en. On the chain bench at ff_hot (run F-957df69) the vdd_pa pin then peaks at
-* 1.22 V, where it reached 1.62 V when the driver stopped first.
+* that the stage's current has fallen before the driver stops about 43 ns after en. On the
+* chain bench at ff_hot (run CI 5484ac7) the vdd_pa pin then peaks at 1.21 V, where it
+* reached 1.62 V when the driver stopped first.
 Xenb_p enb_top en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 Xenb_r enb_top enb vss rppd w=0.5u l=4u ; 2 kohm
 Xenb_n enb en vss vss sg13_hv_nmos w=4u l=0.45u ng=1
@@ -22,7 +22,7 @@ Xdiv_bot tap vss vss rppd w=1u l=59u ; about 15 kohm, under 100 uA at ff_hot
 Xtap_dec tap vss cap_cmim w=60u l=60u ; 5.4 pF, the two halves' restore currents cancel here
 
 * power-down pull-downs
-Xdown_p casc_p enb vss vss sg13_hv_nmos w=64u l=0.45u ng=16 ; about 65 pF to vss within about 25 ns, with less help from the narrower restores
+Xdown_p casc_p enb vss vss sg13_hv_nmos w=64u l=0.45u ng=16 ; with 32 um under 12 boost cmims the stage still conducted when the driver stopped, and the pin rang to 1.36 V
 Xdown_n casc_n enb vss vss sg13_hv_nmos w=64u l=0.45u ng=16
 Xtap_dn tap enb vss vss sg13_hv_nmos w=40u l=0.45u ng=10 ; the restores carry the cascode gates' off-phase level down with the tap
 

@@ -17,13 +17,13 @@ XEDE en_d vss cap_cmim w=32u l=32u
 * The series resistor slows en at this inverter. A sharp edge couples through the inverter
 * and lifts the switch gate a few mV above vdd, past the rail switch's 1.32 V gate-drain rating.
 XSLR en_d en_slow vss rppd w=0.5u l=60u b=0
-XSLN sleep en_slow vss vss sg13_hv_nmos w=240u l=0.45u ng=24 ; turns the 36 mm rail switch on within a few ns at ss_cold; with 60 um the switch gates rested high there without RF
+XSLN sleep en_slow vss vss sg13_hv_nmos w=240u l=0.45u ng=24 ; with 60 um the 36 mm rail switch came on so slowly that both switch gates rested high at ss_cold without RF
 XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 
 * rail switch
-* 36 mm at L 0.2 um drops about half as much as 12 mm at 0.13 um under the driver's
-* 140 mA at tt, which the switch gates' swing gains back, and leaks less where vdd is
-* 20 mV below vdd_pa in power-down.
+* 36 mm at L 0.2 um has about half the W/L resistance of 12 mm at 0.13 um, and its drop
+* came off the switch gates' swing. The longer channel leaks less where vdd is 20 mV
+* below vdd_pa in power-down.
 * Its gate at vdd in power-down reverses its Vgs by vdd - vdd_pa to cut leakage
 XSW rail sleep vdd_pa vdd_pa sg13_lv_pmos w=36000u l=0.2u ng=3600
 
