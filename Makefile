@@ -51,7 +51,7 @@ stage:
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS = ss_cold_max,ff_hot_min,tt_hot_min,ff_hot_cross,ff_hot_wcs,ss_hot_bcs,ss_cold_bcs
 crossings:
-	signoff sim design/crossings.toml stack inbias strongarm sleep stress pa --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim design/crossings.toml stack inbias strongarm sleep stress wake_stress pa --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # drawn core: switch_pair, cap_bank and drv_final into build/layout, and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -189,6 +189,43 @@ The corner tt_hot_min came after run crossings-9ea3b1d, and the whole of ``make 
 
 The other benches and corners of the table above have not been rerun on this design.
 
+Wake from power-down
+--------------------
+
+The stress and chain benches leave out one transient: wake from power-down at the slow, cold end. The stress bench starts from an enabled operating point, and the chain bench runs at ff_hot alone. The wake_stress bench (``benches/wake_stress.sp``) starts in power-down with RF running and code 16, raises en at 1 ns with a 100 ps edge, and takes every device's peak |Vds| and |Vgd| over 120 ns; ``design/crossings.toml`` holds its rows crossing_wake_stress_lv (at most 1.32 V) and crossing_wake_stress_hv (at most 3.63 V) at all seven crossings, and ``make crossings`` runs it.
+
+Run W-9b05957 is ``signoff sim design/crossings.toml wake_stress`` at the seven crossings without mismatch samples, in the working tree of commit 9b05957 (switch_pair, cap_bank and drv_final extracted), 2026-12-25 about 03:25 to 03:33 UTC.
+
+.. list-table:: Peaks through wake (run W-9b05957)
+   :header-rows: 1
+
+   * - Corner
+     - lv peak, device
+     - hv peak
+   * - ss_cold_max
+     - 1.350 V, drv_taper's first-stage nmos
+     - 2.689 V
+   * - ff_hot_min
+     - 1.088 V
+     - 2.058 V
+   * - tt_hot_min
+     - 1.130 V
+     - 1.944 V
+   * - ff_hot_cross
+     - 1.187 V
+     - 2.467 V
+   * - ff_hot_wcs
+     - 1.317 V, the rail switch's gate at vdd over its discharged rail
+     - 2.427 V
+   * - ss_hot_bcs
+     - 1.090 V
+     - 1.960 V
+   * - ss_cold_bcs
+     - 1.194 V
+     - 3.089 V
+
+At ss_cold_max the lv row is missed (listed in ``signoff/pending`` as crossing_wake_stress_ss_cold_max). drv_taper's first stage is AC coupled and biased from its own output, which sits at vss while the rail is off. drv_input starts switching about 12 ns after en and its rising output lifts that bias to about 0.6 V through the coupling cmim, but the lift then drains towards the dead output, and the rail switch's gate, behind a 31 kohm rppd into 300 um of hv gate, brings the rail up only about 30 ns after en. By then the bias swings from -0.46 to 0.54 V, and when the rail arrives the nmos has its drain near the rail and its gate below vss.
+
 Comparator offset at the slow and fast corners
 ----------------------------------------------
 
