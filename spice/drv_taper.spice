@@ -13,15 +13,16 @@ XEDD en_d end_b vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; raises en_d within a f
 XEDE en_d vss cap_cmim w=32u l=32u
 
 * rail switch gate
-* hv because its gate takes en directly, sized to turn the rail on within about 20 ns at ss_cold
+* hv because its gate takes en directly; the rail reaches 90% of its level about 21 ns after en
+* at tt and 39 ns at ss_cold (wake_stress bench)
 * The series resistor slows en at this inverter. A sharp edge couples through the inverter
 * and lifts the switch gate a few mV above vdd, past the rail switch's 1.32 V gate-drain rating.
-* About 12 kohm into the inverter's 300 um of hv gate: the rail must be up before the first
-* stage's coupled bias drains to vss (its output is dead while the rail is off), or that stage's
-* nmos sees its drain at the rail and its gate below vss (1.35 V at ss, -40 C, both supply maxima,
-* with 60 um of rppd here).
+* About 12 kohm into the inverter's 300 um of hv gate, so that the rail is up before the first
+* stage's coupled bias drains to vss (its output is dead while the rail is off); a later rail puts
+* that stage's nmos gate below vss with its drain at the rail (wake_stress at ss, -40 C, both
+* supplies at their maxima).
 XSLR en_d en_slow vss rppd w=0.5u l=24u b=0
-XSLN sleep en_slow vss vss sg13_hv_nmos w=240u l=0.45u ng=24 ; with 60 um the 36 mm rail switch came on so slowly that both switch gates rested high at ss_cold without RF
+XSLN sleep en_slow vss vss sg13_hv_nmos w=240u l=0.45u ng=24 ; turns the 36 mm rail switch on early enough at wake that the input halves settle with both switch gates low at ss_cold without RF (rfstart)
 XSLP sleep en_slow vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6
 
 * rail switch
