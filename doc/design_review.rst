@@ -249,4 +249,8 @@ Later findings
      - minor
      - The worst measured figure, the step stated as not working, vss stated as ideal and down-bonded.
      - the results table
-
+   * - Wake at ss_cold_max
+     - 1.35 V on the taper's first-stage nmos at wake; no bench woke there.
+     - minor
+     - A 24 um rppd before the rail switch's gate driver brings the rail up before that stage's bias drains.
+     - crossing_wake_stress_lv in ``make crossings``

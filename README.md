@@ -75,7 +75,7 @@ Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's prin
 
 ## Crossings and mismatch
 
-`make crossings` ran once at the six crossings of the specification's ranges (run crossings-9ea3b1d), and `make mismatch` ran the comparator's ten samples at ss_cold and ff_hot (run mismatch-ae0c109); both are recorded in `doc/crossings.rst`. At the crossings every stress, start-up, stability, comparator and stack row holds; power-down current was 47.1 uA at vdd 1.08 V with vdd_pa 1.1 V (the rail header of DR-28), output power 15.90 dBm at ff_hot with both supplies at their minima, and the ss bcs corners did not settle. The comparator's offset sigma is 1.14 mV at ss_cold and 2.40 mV at ff_hot. A seventh crossing, typical transistors at 85 C with both supplies at their minima (tt_hot_min), has a pa row of its own: it gave 15.72 dBm before the restore, boost, rail switch and bank changes of commit f1d9d0e, and gives 16.01 dBm after them, with 16.13 dBm at ff_hot_min and 39.1 uA at the supply crossing (run V-f1d9d0e, `signoff sim` of pa, sleep and stack only; the whole of `make crossings` has not been rerun).
+`make crossings` runs each block's shortest bench and a wake from power-down at the seven crossings of the specification's ranges, and `make mismatch` runs the comparator's ten samples at ss_cold and ff_hot; runs crossings-77428d8 and mismatch-ae0c109 are recorded in `doc/crossings.rst`. At the crossings every steady-state stress row and every device's peaks through wake (rows crossing_wake_stress_lv and _hv of `design/crossings.toml`: at most 1.317 V lv and 3.129 V hv), and every start-up, stability, comparator and stack row, hold. Output power is 16.01 dBm at typical transistors, 85 C and both supply minima (its own row, crossing_pout_tt_hot_min, met by 0.01 dB) and 16.13 dBm at the fast corner there; power-down current is 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (the rail header of DR-28), and the ss bcs corners do not settle. The comparator's offset sigma is 1.14 mV at ss_cold and 2.40 mV at ff_hot.
 
 ## Planted faults
 
