@@ -48,10 +48,14 @@ clean:
 stage:
 	signoff sim design/stage.toml stage --corner ss_hot,ss_cold,tt,ff_hot --at wout=33u,36u,39u --out build/stage -j 4
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# each block's shortest bench at the crossings of the specification's ranges, outside CI, then the
+# wake from power-down at every crossing of temperature and both supplies on each process corner
 CROSSINGS = ss_cold_max,ff_hot_min,tt_hot_min,ff_hot_cross,ff_hot_wcs,ss_hot_bcs,ss_cold_bcs
 crossings:
-	signoff sim design/crossings.toml stack inbias strongarm sleep stress wake_stress pa --corner $(CROSSINGS) --samples 0 --out build/crossings
+	status=0; \
+	signoff sim design/crossings.toml stack inbias strongarm sleep stress wake_stress pa --corner $(CROSSINGS) --samples 0 --out build/crossings || status=1; \
+	signoff sim design/crossings.toml wake_stress --corner tt,ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32 --at vdd_pa=0.95,1.1 --samples 0 --out build/crossings-wake || status=1; \
+	exit $$status
 
 # drawn core: switch_pair, cap_bank and drv_final into build/layout, and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

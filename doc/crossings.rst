@@ -203,7 +203,165 @@ The stress bench starts from an enabled operating point, and the chain bench run
      - 1.212 V
      - 3.129 V
 
-At the four locked corners the same bench gives 1.186, 1.090, 1.126 and 1.317 V lv and 2.349, 1.905, 3.008 and 2.455 V hv at tt, ss_hot, ss_cold and ff_hot (run W-67bd5dd, ``signoff sim design/crossings.toml wake_stress --corner tt,ss_hot,ss_cold,ff_hot --samples 0`` in the working tree of commit 67bd5dd, whose circuit is that of commit 77428d8). On the design of commit 9b05957 the bench read 1.350 V at ss_cold_max on drv_taper's first-stage nmos (run W-9b05957), where the rail arrived about 32 ns after en; the cause and the fix are in the design notes (a late driver rail).
+At the four locked corners the same bench gives 1.186, 1.090, 1.126 and 1.317 V lv and 2.349, 1.905, 3.008 and 2.455 V hv at tt, ss_hot, ss_cold and ff_hot (run W-67bd5dd, ``signoff sim design/crossings.toml wake_stress --corner tt,ss_hot,ss_cold,ff_hot --samples 0`` in the working tree of commit 67bd5dd, whose circuit is that of commit 77428d8).
+
+The second command of ``make crossings`` runs the same bench on the tt, ss_cold and ff_hot corners' processes and passives at every crossing of -40 and 85 C, vdd 1.08 and 1.32 V and vdd_pa 0.95 and 1.1 V. Run wake-sweep-4f939c4 is that command with ``-j 8`` in the working tree of commit 4f939c4 (whose circuit is that of commit 77428d8), 2026-12-25 from 04:38 to 04:58 UTC. Every one of the 24 runs holds both ratings: at most 1.318 V lv, the rail switch's gate at vdd (1.32 V) over its discharged rail on fast transistors at 85 C, and at most 3.258 V hv.
+
+.. list-table:: Peaks through wake at every crossing of temperature and both supplies (run wake-sweep-4f939c4)
+   :header-rows: 1
+
+   * - Process, passives
+     - Temperature
+     - vdd
+     - vdd_pa
+     - lv peak
+     - hv peak
+   * - tt, typical
+     - -40 C
+     - 1.08 V
+     - 0.95 V
+     - 1.098 V
+     - 2.434 V
+   * - tt, typical
+     - -40 C
+     - 1.08 V
+     - 1.1 V
+     - 1.222 V
+     - 2.751 V
+   * - tt, typical
+     - -40 C
+     - 1.32 V
+     - 0.95 V
+     - 1.226 V
+     - 2.793 V
+   * - tt, typical
+     - -40 C
+     - 1.32 V
+     - 1.1 V
+     - 1.229 V
+     - 3.151 V
+   * - tt, typical
+     - 85 C
+     - 1.08 V
+     - 0.95 V
+     - 1.070 V
+     - 2.029 V
+   * - tt, typical
+     - 85 C
+     - 1.08 V
+     - 1.1 V
+     - 1.192 V
+     - 2.363 V
+   * - tt, typical
+     - 85 C
+     - 1.32 V
+     - 0.95 V
+     - 1.312 V
+     - 2.100 V
+   * - tt, typical
+     - 85 C
+     - 1.32 V
+     - 1.1 V
+     - 1.310 V
+     - 2.440 V
+   * - ss, wcs
+     - -40 C
+     - 1.08 V
+     - 0.95 V
+     - 1.126 V
+     - 3.008 V
+   * - ss, wcs
+     - -40 C
+     - 1.08 V
+     - 1.1 V
+     - 1.242 V
+     - 2.588 V
+   * - ss, wcs
+     - -40 C
+     - 1.32 V
+     - 0.95 V
+     - 1.226 V
+     - 3.258 V
+   * - ss, wcs
+     - -40 C
+     - 1.32 V
+     - 1.1 V
+     - 1.253 V
+     - 2.930 V
+   * - ss, wcs
+     - 85 C
+     - 1.08 V
+     - 0.95 V
+     - 1.090 V
+     - 1.905 V
+   * - ss, wcs
+     - 85 C
+     - 1.08 V
+     - 1.1 V
+     - 1.218 V
+     - 2.456 V
+   * - ss, wcs
+     - 85 C
+     - 1.32 V
+     - 0.95 V
+     - 1.270 V
+     - 1.955 V
+   * - ss, wcs
+     - 85 C
+     - 1.32 V
+     - 1.1 V
+     - 1.265 V
+     - 2.626 V
+   * - ff, bcs
+     - -40 C
+     - 1.08 V
+     - 0.95 V
+     - 1.072 V
+     - 2.232 V
+   * - ff, bcs
+     - -40 C
+     - 1.08 V
+     - 1.1 V
+     - 1.191 V
+     - 2.650 V
+   * - ff, bcs
+     - -40 C
+     - 1.32 V
+     - 0.95 V
+     - 1.259 V
+     - 2.409 V
+   * - ff, bcs
+     - -40 C
+     - 1.32 V
+     - 1.1 V
+     - 1.259 V
+     - 3.005 V
+   * - ff, bcs
+     - 85 C
+     - 1.08 V
+     - 0.95 V
+     - 1.073 V
+     - 2.057 V
+   * - ff, bcs
+     - 85 C
+     - 1.08 V
+     - 1.1 V
+     - 1.187 V
+     - 2.467 V
+   * - ff, bcs
+     - 85 C
+     - 1.32 V
+     - 0.95 V
+     - 1.318 V
+     - 2.070 V
+   * - ff, bcs
+     - 85 C
+     - 1.32 V
+     - 1.1 V
+     - 1.317 V
+     - 2.455 V
+
+On the design of commit 9b05957 the bench read 1.350 V at ss_cold_max on drv_taper's first-stage nmos (run W-9b05957), where the rail arrived about 32 ns after en; the cause and the fix are in the design notes (a late driver rail).
 
 Comparator offset at the slow and fast corners
 ----------------------------------------------

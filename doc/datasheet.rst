@@ -172,7 +172,7 @@ Figures from run CI 5484ac7 (``bash .ci/run`` on a clean clone of commit 5484ac7
 
 Over ten mismatch samples at tt the second harmonic is 33.04 to 55.25 dB below the fundamental, 33.04 dB at worst (sample 2). One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
 
-With en high and no RF, both switch gates rest low at ss_cold (1.3 mV) but one rests at 1.24 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.75 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.317 V, is the driver rail switch's gate at vdd against its discharged rail. Through wake from power-down every device stays within its rating at the seven crossings of the specification's ranges (at most 1.317 V lv and 3.129 V hv, run crossings-77428d8, ``doc/crossings.rst``). At those crossings power-down current reaches 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (run crossings-77428d8).
+With en high and no RF, both switch gates rest low at ss_cold (1.3 mV) but one rests at 1.24 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.75 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.317 V, is the driver rail switch's gate at vdd against its discharged rail. Through wake from power-down every device stays within its rating at every crossing of temperature and both supplies on the three processes, and with the passives against the transistors (at most 1.318 V lv and 3.258 V hv, runs crossings-77428d8 and wake-sweep-4f939c4, ``doc/crossings.rst``). At those crossings power-down current reaches 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (run crossings-77428d8).
 
 Plots
 -----

@@ -75,7 +75,7 @@ Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's prin
 
 ## Crossings and mismatch
 
-`make crossings` runs each block's shortest bench and a wake from power-down at the seven crossings of the specification's ranges, and `make mismatch` runs the comparator's ten samples at ss_cold and ff_hot; runs crossings-77428d8 and mismatch-ae0c109 are recorded in `doc/crossings.rst`. At the crossings every steady-state stress row and every device's peaks through wake (rows crossing_wake_stress_lv and _hv of `design/crossings.toml`: at most 1.317 V lv and 3.129 V hv), and every start-up, stability, comparator and stack row, hold. Output power is 16.01 dBm at typical transistors, 85 C and both supply minima (its own row, crossing_pout_tt_hot_min, met by 0.01 dB) and 16.13 dBm at the fast corner there; power-down current is 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (the rail header of DR-28), and the ss bcs corners do not settle. The comparator's offset sigma is 1.14 mV at ss_cold and 2.40 mV at ff_hot.
+`make crossings` runs each block's shortest bench and a wake from power-down at the seven crossings of the specification's ranges, then the wake alone at all 24 crossings of temperature and both supplies on the three processes, and `make mismatch` runs the comparator's ten samples at ss_cold and ff_hot; runs crossings-77428d8, wake-sweep-4f939c4 and mismatch-ae0c109 are recorded in `doc/crossings.rst`. At the crossings every steady-state stress row and every device's peaks through wake (rows crossing_wake_stress_lv and _hv of `design/crossings.toml`: at most 1.318 V lv and 3.258 V hv over both runs), and every start-up, stability, comparator and stack row, hold. Output power is 16.01 dBm at typical transistors, 85 C and both supply minima (its own row, crossing_pout_tt_hot_min, met by 0.01 dB) and 16.13 dBm at the fast corner there; power-down current is 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (the rail header of DR-28), and the ss bcs corners do not settle. The comparator's offset sigma is 1.14 mV at ss_cold and 2.40 mV at ff_hot.
 
 ## Planted faults
 
