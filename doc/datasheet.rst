@@ -53,7 +53,7 @@ Pins
 Operation
 ---------
 
-With en high, the input stage self-biases within about 40 ns, the gated driver rail comes up within about 20 ns, and the boosted cascode gates settle with the divider's time constant. Each half's final driver swings its switch gate between 0 and the rail and, through a boost cmim, lifts its cascode gate about 0.7 V while the half conducts. The balun combines the halves, and its output cmim sets the load that the drains see.
+With en high, the input stage self-biases within 41 to 59 ns (table below), the gated driver rail reaches 90% of its level 15 to 39 ns after en (ff_hot to ss_cold, 21 ns at tt; wake_stress bench, run W-67bd5dd in the design notes), and the boosted cascode gates settle with the divider's time constant. Each half's final driver swings its switch gate between 0 and the rail and, through a boost cmim, lifts its cascode gate about 0.7 V while the half conducts. The balun combines the halves, and its output cmim sets the load that the drains see.
 
 The bank adds capacitance across the drains in binary steps. Code 16 sits at the mean of the corners, and the bank's smaller step from code 16 spans 16.4 to 18.9% of the drain capacitance at code 16 over the locked corners (stack bench, run CI a7de738), which meets the specification's 15% but not the 25% that the plan asked for.
 
@@ -62,7 +62,7 @@ Calibration samples the output envelope, moves the code, and compares the new en
 Performance
 -----------
 
-Figures from run CI 5484ac7 (``bash .ci/run`` on a clean clone of commit 5484ac7): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, and vss ideal, as a down-bonded, low-inductance ground must be (a bond wire in the ground return is not covered), code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
+Figures from run CI 7e9e3bd (``bash .ci/run`` on a clean clone of commit 7e9e3bd): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, and vss ideal, as a down-bonded, low-inductance ground must be (a bond wire in the ground return is not covered), code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
 
 .. list-table::
    :header-rows: 1
@@ -106,20 +106,20 @@ Figures from run CI 5484ac7 (``bash .ci/run`` on a clean clone of commit 5484ac7
    * - Duty cycle, driver alone (%), the two gates
      - 57.7 / 59.1
      - 56.7 / 91.5
-     - 26.3 / 78.9
+     - 26.4 / 79.1
      - 54.8 / 55.7
      - 47 to 53 (own rows)
    * - Wake to within 1 dB (ns)
-     - 55.74
+     - 45.08
      - no value
      - no value
-     - 31.97
+     - 22.95
      - at most 200
    * - Input-stage settling (ns)
-     - 47.5
-     - 60.7
-     - 60.7
-     - 41.0
+     - 46.3
+     - 59.4
+     - 58.2
+     - 40.6
      - at most 100
    * - Input-stage phase margin (deg)
      - 86.5
@@ -149,13 +149,13 @@ Figures from run CI 5484ac7 (``bash .ci/run`` on a clean clone of commit 5484ac7
      - 
      - 
      - 
-     - 1.219 / 2.486
+     - 1.221 / 2.486
      - 1.32 / 3.63
    * - Largest lv / hv device peak over wake, code moves and power-down (V)
      - 
      - 
      - 
-     - 1.317 / 2.592
+     - 1.317 / 2.548
      - 1.32 / 3.63
    * - Power-down current (uA)
      - 
@@ -170,9 +170,9 @@ Figures from run CI 5484ac7 (``bash .ci/run`` on a clean clone of commit 5484ac7
      -
      - 0.7 (own row)
 
-Over ten mismatch samples at tt the second harmonic is 33.04 to 55.25 dB below the fundamental, 33.04 dB at worst (sample 2). One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
+Over ten mismatch samples at tt the second harmonic is 33.04 to 55.24 dB below the fundamental, 33.04 dB at worst (sample 2). One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
 
-With en high and no RF, both switch gates rest low at ss_cold (1.3 mV) but one rests at 1.24 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.75 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.317 V, is the driver rail switch's gate at vdd against its discharged rail. Through wake from power-down every device stays within its rating at every crossing of temperature and both supplies on the three processes, and with the passives against the transistors (at most 1.318 V lv and 3.258 V hv, runs crossings-77428d8 and wake-sweep-4f939c4, ``doc/crossings.rst``). At those crossings power-down current reaches 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (run crossings-77428d8).
+With en high and no RF, both switch gates rest low at ss_cold (0.57 mV) but one rests at 1.25 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.73 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.317 V, is the driver rail switch's gate at vdd against its discharged rail. Through wake from power-down every device stays within its rating at every crossing of temperature and both supplies on the three processes, and with the passives against the transistors (at most 1.318 V lv and 3.258 V hv, runs crossings-77428d8 and wake-sweep-4f939c4, ``doc/crossings.rst``). At those crossings power-down current reaches 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (run crossings-77428d8).
 
 Plots
 -----

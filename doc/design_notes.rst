@@ -107,7 +107,7 @@ Supplies and shutdown
 
 **A sequenced power-down keeps the vdd_pa pin at 1.22 V.** A scratch power-down deck at ff_hot (the pa circuit enabled from its operating point, en falling at 25 ns with RF running; not kept) showed the mechanism: en reached drv_input at once, so the driver lost its input while its rail was still up, a switch gate stayed at up to 1.44 V, the supply current rose to 0.54 A, and when the rail switch finally opened about 15 ns later the current stopped at once and the pin rang to 1.62 V. Opening the rail switch more slowly and holding the cascode gates longer made it worse (1.66 V, and 3.71 V on a cascode). drv_input and drv_taper now take a delayed enable, en_d, which rises within a few ns of en but falls through a weak hv nmos into 1.5 pF, so the driver keeps switching for about 40 ns after en falls, while casc_bias ramps its tap and the cascode gates to vss within about 25 ns (enb now rises within about 2 ns, and the pull-downs are 32 um on each cascode gate and 40 um on the tap). On the chain bench at ff_hot (run F-957df69: ``signoff sim signoff/korbal.toml chain --corner ff_hot`` in a worktree of commit 957df69, switch_pair, cap_bank and drv_final extracted) the PA's current falls from 0.34 A to 0.16 A between 15 and 40 ns after en falls, the driver stops at about 42 ns, and the pin peaks at 1.217 V, against 1.622 V in run CI 960296f. chain_stress_lv reads 1.318 V and chain_stress_hv 2.391 V (1.624 and 3.288 V before); the lv figure is now the rail switch's gate-drain voltage in power-down, its gate at vdd (1.32 V) and its drain on the discharged rail, which the design holds at vdd by construction. The chain bench ends 18 ns after the driver stops. The delayed enable first had a 4 um pull-up, and at ss_cold the input stage was still settling 150 ns after en on the inbias bench; with 20 um it settles in 58.6 ns (against 46.3 ns before the change). A gate left high when RF stops with en high is still cut by the final stage itself (DR-14, rf_start_stack_hv).
 
-**A late driver rail overstressed the taper's first stage at wake.** The stress bench starts from an enabled operating point and the chain bench runs at ff_hot alone, so wake from power-down at the slow, cold end had no bench. The wake_stress bench (every device's peaks over 120 ns from power-down with code 16 and RF running, rows at the crossings in ``design/crossings.toml``) read 1.350 V on drv_taper's first-stage nmos at ss, -40 C, vdd 1.32 V and vdd_pa 1.1 V (ss_cold_max) in run W-9b05957 (``signoff sim design/crossings.toml wake_stress`` at the seven crossings in the working tree of commit 9b05957). That stage is AC coupled and biased from its own output, which sits at vss while the rail is off. drv_input starts switching about 12 ns after en, and its rising output lifts the bias to about 0.6 V through the coupling cmim, but the lift then drains towards the dead output over about 15 ns. The 240 um pull-down of the rail switch's gate (above) had grown its driver's input capacitance 2.5 times behind the same 31 kohm rppd, so the rail reached 90% of its level only about 32 ns after en, when the bias swung from -0.46 to 0.54 V, and the nmos then had its drain at the rail and its gate below vss. The same slower enable was the untraced cause of the slower wake at tt (55.74 ns against 39.34 ns). Four variants ran on wake_stress at ss_cold_max and ff_hot_wcs in scratch worktrees: the rppd at 24 um gave 1.253 V (the fifth taper stage on the rail's overshoot), 24 um with a 480 um pull-down 1.281 V, 8 um 1.256 V (with 3.084 V hv against 2.93 V), and drv_input woken by the rail switch's gate instead of its own delayed enable 1.287 V but 3.87 V on a cascode. The rppd is now 24 um, which keeps the RC that served the 60 um pull-down, and the rail reaches 90% about 21 ns after en at ss_cold_max and at tt, and 39 ns at ss_cold. In run W-67bd5dd (``signoff sim`` of the benches named here, in the working tree of commit 67bd5dd, without mismatch samples) wake_stress reads 1.070 to 1.317 V lv and at most 3.129 V hv over the seven crossings and the four locked corners, where 1.317 V is the rail switch's gate at vdd over its discharged rail at ff_hot and ff_hot_wcs, and 1.253 V at ss_cold_max; chain at ff_hot 1.317 / 2.548 V; rfstart 0.57 mV at ss_cold, and 1.247 V at rest and 4.729 V on a cascode at ff_hot; wake 45.08 ns at tt and 22.95 ns at ff_hot; the inbias start-up at most 59.43 ns (ss_hot); and pa 16.86 dBm and 292.34 mW at tt and 16.01 dBm at tt_hot_min, as before, since the steady state does not see the rppd. Over the 24 crossings of -40 and 85 C and both supplies' limits on the tt, ss and ff processes (run wake-sweep-4f939c4, ``doc/crossings.rst``) wake_stress reads at most 1.318 V lv, again the rail switch's gate at vdd, and 3.258 V hv.
+**A late driver rail overstressed the taper's first stage at wake.** The stress bench starts from an enabled operating point and the chain bench runs at ff_hot alone, so wake from power-down at the slow, cold end had no bench. The wake_stress bench (every device's peaks over 120 ns from power-down with code 16 and RF running, rows at the crossings in ``design/crossings.toml``) read 1.350 V on drv_taper's first-stage nmos at ss, -40 C, vdd 1.32 V and vdd_pa 1.1 V (ss_cold_max) in run W-9b05957 (``signoff sim design/crossings.toml wake_stress`` at the seven crossings in the working tree of commit 9b05957). That stage is AC coupled and biased from its own output, which sits at vss while the rail is off. drv_input starts switching about 12 ns after en, and its rising output lifts the bias to about 0.6 V through the coupling cmim, but the lift then drains towards the dead output over about 15 ns. The 240 um pull-down of the rail switch's gate (above) had grown its driver's input capacitance 2.5 times behind the same 31 kohm rppd, so the rail reached 90% of its level only about 32 ns after en, when the bias swung from -0.46 to 0.54 V, and the nmos then had its drain at the rail and its gate below vss. The same slower enable was the untraced cause of the slower wake at tt (55.74 ns against 39.34 ns). Four variants ran on wake_stress at ss_cold_max and ff_hot_wcs in scratch worktrees: the rppd at 24 um gave 1.253 V (the fifth taper stage on the rail's overshoot), 24 um with a 480 um pull-down 1.281 V, 8 um 1.256 V (with 3.084 V hv against 2.93 V), and drv_input woken by the rail switch's gate instead of its own delayed enable 1.287 V but 3.87 V on a cascode. The rppd is now 24 um, which keeps the RC that served the 60 um pull-down, and the rail reaches 90% of its level about 21 ns after en at ss_cold_max and at tt, 15 ns at ff_hot, 34 ns at ss_hot and 39 ns at ss_cold (run W-67bd5dd). In run W-67bd5dd (``signoff sim`` of the benches named here, in the working tree of commit 67bd5dd, without mismatch samples) wake_stress reads 1.070 to 1.317 V lv and at most 3.129 V hv over the seven crossings and the four locked corners, where 1.317 V is the rail switch's gate at vdd over its discharged rail at ff_hot and ff_hot_wcs, and 1.253 V at ss_cold_max; chain at ff_hot 1.317 / 2.548 V; rfstart 0.57 mV at ss_cold, and 1.247 V at rest and 4.729 V on a cascode at ff_hot; wake 45.08 ns at tt and 22.95 ns at ff_hot; the inbias start-up at most 59.43 ns (ss_hot); and pa 16.86 dBm and 292.34 mW at tt and 16.01 dBm at tt_hot_min, as before, since the steady state does not see the rppd. Over the 24 crossings of -40 and 85 C and both supplies' limits on the tt, ss and ff processes (run wake-sweep-4f939c4, ``doc/crossings.rst``) wake_stress reads at most 1.318 V lv, again the rail switch's gate at vdd, and 3.258 V hv. Run CI 7e9e3bd (``bash .ci/run`` on a clean clone of commit 7e9e3bd) gives the same chain, rfstart, wake, inbias and pa figures at the locked corners.
 
 Calibration sense path
 ----------------------

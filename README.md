@@ -23,24 +23,24 @@ korbal is a 2.44 GHz differential class-E power amplifier hard IP in IHP SG13G2 
 
 ## Results
 
-The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.86 dBm into 50 ohm, and 16.01 dBm at typical transistors, 85 C and both supply minima, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 292 mW against 200 mW, the driver's rail leaks 39 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.75 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
+The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.86 dBm into 50 ohm, and 16.01 dBm at typical transistors, 85 C and both supply minima, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 292 mW against 200 mW, the driver's rail leaks 39 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.73 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
 
-Run CI 5484ac7 is `bash .ci/run` on a clean clone of commit 5484ac7, 2026-12-24 from 23:46 UTC (2261 s), on 8 cores with an empty HOME. pytest passed 45 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.86 dBm at tt (292.3 mW, 16.27% PAE, 143 mW in the driver, 56.3% duty cycle at the switch gates) and 17.59 dBm at ff_hot (385.0 mW, 14.64%, 189 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. Against run CI a7de738 (16.66 dBm, 276.9 mW and 16.37% at tt) the changes for output power at tt_hot_min (a 75 um cascode restore, 12 boost cmims a half, a 36 mm rail switch at L 0.2 um and bit 4's bank switch at twice its binary width) gave 0.2 dB at tt for 15 mW, and a 240 um pull-down on the rail switch's gate keeps both switch gates low without RF at ss_cold (1.3 mV), where run CI 607c5f7 of the same design with 60 um read 0.92 V. wake gives 55.74 ns at tt and 31.97 ns at ff_hot (39.34 and 21.31 ns in run CI a7de738) and no settled output at the slow corners. The chain's peaks, 1.317 V lv (the rail switch's gate-drain voltage in power-down, its gate at vdd) and 2.592 V hv, meet their rows. signoff reads the three out_of_reach records of the locked pae row as file paths and reports the row as an error; it stays pending with a reason that starts with 'tool:'. The commits after 5484ac7 change only documents and `signoff/pending`'s text.
+Run CI 7e9e3bd is `bash .ci/run` on a clean clone of commit 7e9e3bd, 2026-12-25 from 04:58 UTC (2047 s), on 8 cores with an empty HOME. pytest passed 45 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.86 dBm at tt (292.3 mW, 16.27% PAE, 143 mW in the driver, 56.3% duty cycle at the switch gates) and 17.59 dBm at ff_hot (385.0 mW, 14.64%, 189 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 45.08 ns at tt and 22.95 ns at ff_hot and no settled output at the slow corners. The chain's peaks, 1.317 V lv (the rail switch's gate-drain voltage in power-down, its gate at vdd) and 2.548 V hv, meet their rows, and both switch gates rest low without RF at ss_cold (0.57 mV). The rail switch's gate driver now has a 24 um rppd ahead of it (60 um in run CI 5484ac7), so that the driver rail is up before the taper's first-stage bias drains at wake; that took the wake at tt from 55.74 to 45.08 ns and, through wake at ss, -40 C and both supply maxima, the first-stage nmos from 1.350 to within its rating (`doc/crossings.rst`). signoff reads the three out_of_reach records of the locked pae row as file paths and reports the row as an error; it stays pending with a reason that starts with 'tool:'.
 
 | row | figure | worst | at | limit | status | from | run |
 |---|---|---|---|---|---|---|---|
-| main_typ | pa.pout_dbm | 16.86 dBm | tt | at least 16 dBm | met | schematic | CI 5484ac7 |
+| main_typ | pa.pout_dbm | 16.86 dBm | tt | at least 16 dBm | met | schematic | CI 7e9e3bd |
 | main_corners | pa.pout_dbm | | | at least 16 dBm | pending, no value at one or more corners | | |
 | pout | pa.pout_dbm | | | at least 16 dBm | pending, no value at one or more corners | | |
 | pae | pa.pae_pct | | | at least 25 % | pending, no value at one or more corners | | |
-| pdc | pa.pdc_mw | 292.34 mW | tt | at most 200 mW | pending | schematic | CI 5484ac7 |
-| stress_lv | stress.lv_peak_v | 1.219 V | ff_hot code=16 | at most 1.32 V | met | schematic | CI 5484ac7 |
-| stress_hv | stress.hv_peak_v | 2.486 V | ff_hot code=0 | at most 3.63 V | met | schematic | CI 5484ac7 |
+| pdc | pa.pdc_mw | 292.34 mW | tt | at most 200 mW | pending | schematic | CI 7e9e3bd |
+| stress_lv | stress.lv_peak_v | 1.221 V | ff_hot code=0 | at most 1.32 V | met | schematic | CI 7e9e3bd |
+| stress_hv | stress.hv_peak_v | 2.486 V | ff_hot code=0 | at most 3.63 V | met | schematic | CI 7e9e3bd |
 | wake | wake.wake_ns | | | at most 200 ns | pending, no value at one or more corners | | |
-| sleep | sleep.ipd_ua | 1.547 uA | ff_hot | at most 5 uA | met | schematic | CI 5484ac7 |
+| sleep | sleep.ipd_ua | 1.547 uA | ff_hot | at most 5 uA | met | schematic | CI 7e9e3bd |
 | cal | model.cal_err_db | | | at most 0.5 dB | pending, not built | | |
-| startup | inbias.settle_ns | 60.66 ns | ss_cold | at most 100 ns | met | schematic | CI 5484ac7 |
-| stability | inbias.pm_deg | 85.6218 deg | ss_cold | at least 45 deg | met | schematic | CI 5484ac7 |
+| startup | inbias.settle_ns | 59.43 ns | ss_hot | at most 100 ns | met | schematic | CI 7e9e3bd |
+| stability | inbias.pm_deg | 85.6218 deg | ss_cold | at least 45 deg | met | schematic | CI 7e9e3bd |
 | model_match | model.model_err_db | | | at most 0.5 dB | pending, not built | | |
 | logic_bench | logic.failures | | | at most 0  | pending, not built | | |
 | logic_reset | logic.reset_unknowns | | | at most 0  | pending, not built | | |
@@ -50,28 +50,28 @@ Run CI 5484ac7 is `bash .ci/run` on a clean clone of commit 5484ac7, 2026-12-24 
 | flow_slow_hold | flow.slow_hold_slack_ns | | | at least 0 ns | pending, not built | | |
 | flow_fast_setup | flow.fast_setup_slack_ns | | | at least 0 ns | pending, not built | | |
 | flow_fast_hold | flow.fast_hold_slack_ns | | | at least 0 ns | pending, not built | | |
-| h2 | pa.h2_supp_db | 33.04 dBc | tt sample 2 | at least 30 dBc | met (stretch) | schematic | CI 5484ac7 |
+| h2 | pa.h2_supp_db | 33.04 dBc | tt sample 2 | at least 30 dBc | met (stretch) | schematic | CI 7e9e3bd |
 | cal_time | model.done_us | | | at most 10 us | pending, not built (stretch) | | |
-| chain_stress_lv | chain.lv_peak_v | 1.317 V | ff_hot | at most 1.32 V | met | schematic | CI 5484ac7 |
-| chain_stress_hv | chain.hv_peak_v | 2.592 V | ff_hot | at most 3.63 V | met | schematic | CI 5484ac7 |
-| comparator_offset | strongarm.offset_mv | 1.36581 mV | tt, sigma of 10 samples | at most 0.7 mV | pending | schematic | CI 5484ac7 |
-| comparator_polarity | strongarm.polarity_ok | 1  | tt | at least 1  | met | schematic | CI 5484ac7 |
-| comparator_decision | strongarm.decide_ns | 1.95934 ns | ss_cold | at most 2 ns | met | schematic | CI 5484ac7 |
-| calstep_verdict | calstep.verdict_ok | 1  | tt | at least 1  | met | schematic | CI 5484ac7 |
-| drive_duty_high | drive.duty_pct | 91.5282 % | ss_hot | at most 53 % | pending | schematic | CI 5484ac7 |
-| drive_duty_low | drive.duty_low_pct | 26.3301 % | ss_cold | at least 47 % | pending | schematic | CI 5484ac7 |
-| rf_absent_gates_low | rfstart.gate_rest_v | 1.24408 V | ff_hot | at most 0.1 V | pending | schematic | CI 5484ac7 |
-| rf_start_stack_lv | rfstart.stack_lv_v | 1.20889 V | ff_hot | at most 1.32 V | met | schematic | CI 5484ac7 |
-| rf_start_stack_hv | rfstart.stack_hv_v | 4.75229 V | ff_hot | at most 3.63 V | pending | schematic | CI 5484ac7 |
-| stack_on_resistance | stack.ron_ohm | 1.1382 ohm | ss_hot | at most 1.3 ohm | met | schematic | CI 5484ac7 |
-| bank_range | stack.range_pct | 16.3236 % | ff_hot | at least 15 % | met | schematic | CI 5484ac7 |
-| stack_even_mode_floor | stack.cd0_even_pf | 2.36432 pF | ff_hot | at least 2.2 pF | met | schematic | CI 5484ac7 |
+| chain_stress_lv | chain.lv_peak_v | 1.317 V | ff_hot | at most 1.32 V | met | schematic | CI 7e9e3bd |
+| chain_stress_hv | chain.hv_peak_v | 2.548 V | ff_hot | at most 3.63 V | met | schematic | CI 7e9e3bd |
+| comparator_offset | strongarm.offset_mv | 1.36581 mV | tt, sigma of 10 samples | at most 0.7 mV | pending | schematic | CI 7e9e3bd |
+| comparator_polarity | strongarm.polarity_ok | 1  | tt | at least 1  | met | schematic | CI 7e9e3bd |
+| comparator_decision | strongarm.decide_ns | 1.95934 ns | ss_cold | at most 2 ns | met | schematic | CI 7e9e3bd |
+| calstep_verdict | calstep.verdict_ok | 1  | tt | at least 1  | met | schematic | CI 7e9e3bd |
+| drive_duty_high | drive.duty_pct | 91.53 % | ss_hot | at most 53 % | pending | schematic | CI 7e9e3bd |
+| drive_duty_low | drive.duty_low_pct | 26.3995 % | ss_cold | at least 47 % | pending | schematic | CI 7e9e3bd |
+| rf_absent_gates_low | rfstart.gate_rest_v | 1.24679 V | ff_hot | at most 0.1 V | pending | schematic | CI 7e9e3bd |
+| rf_start_stack_lv | rfstart.stack_lv_v | 1.21124 V | ff_hot | at most 1.32 V | met | schematic | CI 7e9e3bd |
+| rf_start_stack_hv | rfstart.stack_hv_v | 4.72871 V | ff_hot | at most 3.63 V | pending | schematic | CI 7e9e3bd |
+| stack_on_resistance | stack.ron_ohm | 1.1382 ohm | ss_hot | at most 1.3 ohm | met | schematic | CI 7e9e3bd |
+| bank_range | stack.range_pct | 16.3236 % | ff_hot | at least 15 % | met | schematic | CI 7e9e3bd |
+| stack_even_mode_floor | stack.cd0_even_pf | 2.36432 pF | ff_hot | at least 2.2 pF | met | schematic | CI 7e9e3bd |
 
-The table was generated by `tools/results_table.py` from run CI 5484ac7's `build/signoff/korbal/spec/values.csv`. Worst means the value furthest towards the row's limit over every corner, code and mismatch sample that the row covers; the comparator_offset row is judged by signoff on the sigma of its ten samples. The from column is signoff's own word, which reads schematic whenever any block of a run is simulated from its schematic; in every whole-PA run here switch_pair, cap_bank and drv_final were simulated from their extracted netlists and the other blocks from their schematics (signoff's notes in the run name the blocks taken from SPICE). Rows of the project's own follow the locked ones.
+The table was generated by `tools/results_table.py` from run CI 7e9e3bd's `build/signoff/korbal/spec/values.csv`. Worst means the value furthest towards the row's limit over every corner, code and mismatch sample that the row covers; the comparator_offset row is judged by signoff on the sigma of its ten samples. The from column is signoff's own word, which reads schematic whenever any block of a run is simulated from its schematic; in every whole-PA run here switch_pair, cap_bank and drv_final were simulated from their extracted netlists and the other blocks from their schematics (signoff's notes in the run name the blocks taken from SPICE). Rows of the project's own follow the locked ones.
 
 ## Output power at the slow corners
 
-Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's principal risk. The stack bench, kept in the project and run in CI, gives 1.138 ohm per half at ss_hot (0.765 to 1.138 ohm over the corners) and 2.84 to 3.01 pF per drain at code 16, with 2.36 pF or more at code 0 (run CI 5484ac7). Those figures meet the stack's own rows, yet the whole PA gives no settled output at the slow corners: with the 1 nH bond wires the switch gates toggle near 0.6 GHz in common, and even with an ideal supply the first-cut driver's DC-coupled taper skews its duty cycle until neither switch turns fully off (attempt 5 in `doc/design_notes.rst`, with six variants of the taper and load, none of which held the rhythm). The drive bench (`benches/drive.sp`, rows drive_duty_high and drive_duty_low) runs the whole driver alone in about 1.5 minutes a corner and shows the skew growing in the fifth taper stage and the final; attempt 6 (a duty-cycle loop, an RF detector, a split-gate final, and sizing for 50% at tt and ff_hot, which cost 0.25 dB at tt in the whole PA) is recorded there too, none kept. A driver that restores its duty cycle next to the switch gates, with a rest state that the driver's own ringing cannot release, is the fix that remains.
+Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's principal risk. The stack bench, kept in the project and run in CI, gives 1.138 ohm per half at ss_hot (0.765 to 1.138 ohm over the corners) and 2.84 to 3.01 pF per drain at code 16, with 2.36 pF or more at code 0 (run CI 7e9e3bd). Those figures meet the stack's own rows, yet the whole PA gives no settled output at the slow corners: with the 1 nH bond wires the switch gates toggle near 0.6 GHz in common, and even with an ideal supply the first-cut driver's DC-coupled taper skews its duty cycle until neither switch turns fully off (attempt 5 in `doc/design_notes.rst`, with six variants of the taper and load, none of which held the rhythm). The drive bench (`benches/drive.sp`, rows drive_duty_high and drive_duty_low) runs the whole driver alone in about 1.5 minutes a corner and shows the skew growing in the fifth taper stage and the final; attempt 6 (a duty-cycle loop, an RF detector, a split-gate final, and sizing for 50% at tt and ff_hot, which cost 0.25 dB at tt in the whole PA) is recorded there too, none kept. A driver that restores its duty cycle next to the switch gates, with a rest state that the driver's own ringing cannot release, is the fix that remains.
 
 ## Crossings and mismatch
 
@@ -83,23 +83,23 @@ Two faults are planted by signoff in a copy of the project: `tests/faults/divide
 
 ## Run time
 
-The whole of `.ci/run` took 2261 s (38 minutes) of wall time on 8 cores in run CI 5484ac7, of which the korbal configuration's spec check took 2138 s; the drawn blocks' configurations ran beside it. That is under the plan's aim of 45 minutes (DR-29) but over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_wall_time). Run CI a7de738 took 4131 s on the same kind of machine; each run there took about twice as long as here, and the cause was not traced. Each ngspice run uses one thread; the figures below are the elapsed times of each run folder in run CI 5484ac7 (run.sp written to run.log closed), with up to eight runs sharing the machine, so they are CPU times.
+The whole of `.ci/run` took 2047 s (34 minutes) of wall time on 8 cores in run CI 7e9e3bd, of which the korbal configuration's spec check took 1923 s; the drawn blocks' configurations ran beside it. That is under the plan's aim of 45 minutes (DR-29) but over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_wall_time). Run CI a7de738 took 4131 s on the same kind of machine; each run there took about twice as long as here, and the cause was not traced. Each ngspice run uses one thread; the figures below are the elapsed times of each run folder in run CI 7e9e3bd (run.sp written to run.log closed), with up to eight runs sharing the machine, so they are CPU times.
 
 | bench | runs in CI | seconds a run | CPU minutes in all |
 |---|---|---|---|
-| pa | 4 corners and 10 mismatch samples at tt, 70 ns each | 240 to 332 | 62 |
-| wake | 4 corners, 240 ns each from power-down | 543 to 1116 | 51 |
-| stress | ff_hot, codes 0, 16 and 31, 102 ns each | 455 to 480 | 23 |
-| calstep | tt, 275 ns | 958 | 16 |
-| chain | ff_hot, 210 ns with every node saved | 832 | 14 |
-| strongarm | 4 corners and 10 mismatch samples at tt | 46 to 57 | 12 |
-| rfstart | ff_hot and ss_cold, 130 ns each | 267 at ff_hot, 141 at ss_cold | 7 |
-| inbias | 4 corners | 58 to 100 | 5 |
-| drive | 4 corners, 60 ns of the driver alone | 35 to 68 | 3 |
+| pa | 4 corners and 10 mismatch samples at tt, 70 ns each | 174 to 248 | 51 |
+| wake | 4 corners, 240 ns each from power-down | 471 to 1051 | 44 |
+| stress | ff_hot, codes 0, 16 and 31, 102 ns each | 359 to 370 | 18 |
+| calstep | tt, 275 ns | 927 | 15 |
+| chain | ff_hot, 210 ns with every node saved | 880 | 14 |
+| strongarm | 4 corners and 10 mismatch samples at tt | 47 to 56 | 11 |
+| rfstart | ff_hot and ss_cold, 130 ns each | 292 at ff_hot, 125 at ss_cold | 6 |
+| inbias | 4 corners | 43 to 79 | 3 |
+| drive | 4 corners, 60 ns of the driver alone | 39 to 71 | 3 |
 | sleep | ff_hot (the planted fault's rerun is not in this folder) | 65 | 1 |
-| stack | 4 corners, operating point and AC | 1 | 0 |
+| stack | 4 corners, operating point and AC | 0 to 1 | 0 |
 
-At these rates the whole PA costs about 3.4 to 4.7 s of CPU per simulated ns (4 at tt, 4.7 at ff_hot) with the bond wires and the extracted core.
+At these rates the whole PA costs about 2 to 4.4 s of CPU per simulated ns (2.7 at tt and 4.4 at ff_hot on the wake bench, 4.2 on the chain bench) with the bond wires and the extracted core.
 
 ## Running it
 
