@@ -27,7 +27,7 @@ signoff: extracted
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # pa at the typical corner, printing its figures
-sim:
+sim: extracted
 	signoff sim $(CONFIG) pa --corner tt
 
 sizing:
@@ -45,13 +45,13 @@ clean:
 	rm -rf build .pytest_cache
 
 # output stage alone against the output cmim, outside CI
-stage:
+stage: extracted
 	signoff sim design/stage.toml stage --corner ss_hot,ss_cold,tt,ff_hot --at wout=33u,36u,39u --out build/stage -j 4
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI, then the
 # wake from power-down at every crossing of temperature and both supplies on each process corner
 CROSSINGS = ss_cold_max,ff_hot_min,tt_hot_min,ff_hot_cross,ff_hot_wcs,ss_hot_bcs,ss_cold_bcs
-crossings:
+crossings: extracted
 	status=0; \
 	signoff sim design/crossings.toml stack inbias strongarm sleep stress wake_stress pa --corner $(CROSSINGS) --samples 0 --out build/crossings || status=1; \
 	signoff sim design/crossings.toml wake_stress --corner tt,ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32 --at vdd_pa=0.95,1.1 --samples 0 --out build/crossings-wake || status=1; \
@@ -78,7 +78,7 @@ layout-plot: layout
 
 # comparator offset over its ten fixed-seed samples at the slow and fast corners, outside CI
 .PHONY: mismatch
-mismatch:
+mismatch: extracted
 	@status=0; \
 	signoff sim $(CONFIG) strongarm --corner ss_cold --samples 10 --out build/mismatch/ss_cold || status=1; \
 	signoff sim $(CONFIG) strongarm --corner ff_hot --samples 10 --out build/mismatch/ff_hot || status=1; \
