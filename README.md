@@ -108,7 +108,7 @@ The project needs the machine's EDA tools: ngspice 45 with the kit's OSDI models
 On a fresh machine:
 
 ```
-make sim     # extracts the core, then pa at tt with its mismatch samples, printing its figures (exits 1 while pae and pdc miss)
+make sim     # extracts the core, then pa at tt with its mismatch samples, printing its figures (make reports an error while pae and pdc miss)
 make test    # pytest, the whole sign-off run, then signoff/pending
 ```
 
