@@ -137,4 +137,6 @@ Benches
 
 **Long runs came close to their time-outs, and CI took 62 minutes.** In run W-080f56e calstep took 1782 s and chain 1807 s against time-outs of about 30 and 40 minutes, and the former wake deck did not finish at tt and ff_hot. With the bond wires and the extracted core the whole PA costs 6 to 8 s of CPU per simulated ns, and signoff starts runs in the order of the rows, so the project's own chain and calstep start last. The time-outs now follow the measured times (calstep and chain 60, wake 45 minutes), and the drawn blocks' configurations run beside the whole PA's. Run CI 960296f still took 3717 s against the aim of 45 minutes, and run CI a7de738, with the drive bench added and the wake run at ff_hot taking 2407 s, took 4131 s; it is listed in ``signoff/pending`` (ci_wall_time).
 
+**make sim failed on a fresh clone.** It ran ``signoff sim`` on the whole PA, which takes switch_pair, cap_bank and drv_final from ``build/folded``, and only ``make signoff`` extracted the core first, so a fresh clone had no folded netlists. ``make sim``, ``make stage``, ``make crossings`` and ``make mismatch`` now depend on ``make extracted``; ``make sim`` on a fresh clone of commit fd82865 extracted the core and gave 16.86 dBm at tt.
+
 **ngspice printed two points at one breakpoint.** With eight digits, two time points of one mismatch sample printed equal, and the measurement refused the file, so the second-harmonic row lost a sample. The decks now print twelve digits, and the measurement keeps the later of two equal times while still refusing time that goes backwards.

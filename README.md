@@ -25,7 +25,7 @@ korbal is a 2.44 GHz differential class-E power amplifier hard IP in IHP SG13G2 
 
 The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.86 dBm into 50 ohm, and 16.01 dBm at typical transistors, 85 C and both supply minima, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 292 mW against 200 mW, the driver's rail leaks 39 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.73 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
 
-Run CI 7e9e3bd is `bash .ci/run` on a clean clone of commit 7e9e3bd, 2026-12-25 from 04:58 UTC (2047 s), on 8 cores with an empty HOME. pytest passed 45 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.86 dBm at tt (292.3 mW, 16.27% PAE, 143 mW in the driver, 56.3% duty cycle at the switch gates) and 17.59 dBm at ff_hot (385.0 mW, 14.64%, 189 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 45.08 ns at tt and 22.95 ns at ff_hot and no settled output at the slow corners. The chain's peaks, 1.317 V lv (the rail switch's gate-drain voltage in power-down, its gate at vdd) and 2.548 V hv, meet their rows, and both switch gates rest low without RF at ss_cold (0.57 mV). The rail switch's gate driver now has a 24 um rppd ahead of it (60 um in run CI 5484ac7), so that the driver rail is up before the taper's first-stage bias drains at wake; that took the wake at tt from 55.74 to 45.08 ns and, through wake at ss, -40 C and both supply maxima, the first-stage nmos from 1.350 to within its rating (`doc/crossings.rst`). signoff reads the three out_of_reach records of the locked pae row as file paths and reports the row as an error; it stays pending with a reason that starts with 'tool:'.
+Run CI 7e9e3bd is `bash .ci/run` on a clean clone of commit 7e9e3bd, 2026-12-25 from 04:58 UTC (2049 s, as .ci/run printed it), on 8 cores with an empty HOME. pytest passed 45 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.86 dBm at tt (292.3 mW, 16.27% PAE, 143 mW in the driver, 56.3% duty cycle at the switch gates) and 17.59 dBm at ff_hot (385.0 mW, 14.64%, 189 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 45.08 ns at tt and 22.95 ns at ff_hot and no settled output at the slow corners. The chain's peaks, 1.317 V lv (the rail switch's gate-drain voltage in power-down, its gate at vdd) and 2.548 V hv, meet their rows, and both switch gates rest low without RF at ss_cold (0.57 mV). The rail switch's gate driver now has a 24 um rppd ahead of it (60 um in run CI 5484ac7), so that the driver rail is up before the taper's first-stage bias drains at wake; that took the wake at tt from 55.74 to 45.08 ns and, through wake at ss, -40 C and both supply maxima, the first-stage nmos from 1.350 to within its rating (`doc/crossings.rst`). signoff reads the three out_of_reach records of the locked pae row as file paths and reports the row as an error; it stays pending with a reason that starts with 'tool:'.
 
 | row | figure | worst | at | limit | status | from | run |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Two faults are planted by signoff in a copy of the project: `tests/faults/divide
 
 ## Run time
 
-The whole of `.ci/run` took 2047 s (34 minutes) of wall time on 8 cores in run CI 7e9e3bd, of which the korbal configuration's spec check took 1923 s; the drawn blocks' configurations ran beside it. That is under the plan's aim of 45 minutes (DR-29) but over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_wall_time). Run CI a7de738 took 4131 s on the same kind of machine; each run there took about twice as long as here, and the cause was not traced. Each ngspice run uses one thread; the figures below are the elapsed times of each run folder in run CI 7e9e3bd (run.sp written to run.log closed), with up to eight runs sharing the machine, so they are CPU times.
+The whole of `.ci/run` took 2049 s (34 minutes, as it printed) of wall time on 8 cores in run CI 7e9e3bd, of which the korbal configuration's spec check took 1923 s; the drawn blocks' configurations ran beside it. That is under the plan's aim of 45 minutes (DR-29) but over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_wall_time). Run CI a7de738 took 4131 s on the same kind of machine; each run there took about twice as long as here, and the cause was not traced. Each ngspice run uses one thread; the figures below are the elapsed times of each run folder in run CI 7e9e3bd (run.sp written to run.log closed), with up to eight runs sharing the machine, so they are CPU times.
 
 | bench | runs in CI | seconds a run | CPU minutes in all |
 |---|---|---|---|
