@@ -6,8 +6,9 @@ CONFIG = signoff/korbal.toml
 
 all: test
 
-# the README's test command: unit tests, the whole sign-off, then the open items
-test: pytest signoff
+# the README's test command: unit tests, the layout rules that the sign-off's DRC leaves
+# out, the whole sign-off, then the open items
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -59,7 +60,7 @@ crossings: extracted
 
 # drawn core: switch_pair, cap_bank and drv_final into build/layout, and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-.PHONY: layout layout-plot extracted
+.PHONY: layout layout-plot extracted rules
 DRAWN = switch_pair cap_bank drv_final
 
 layout:
@@ -72,6 +73,11 @@ extracted: layout
 	  $(PYTHON) tools/fold_extracted.py $$cell spice/$$cell.spice build/extracted/$$cell.spice \
 	    build/folded/$$cell.spice || exit 1; \
 	done
+
+# the kit's wide-line spaces (M1.e, M1.f, M2.e to M5.f) and latch-up tie distances
+# (LU.a, LU.b) on every part of the drawn core; any miss fails
+rules: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds="$(DRAWN:%=build/layout/%.gds)" -r tools/layout_rules.py
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/layout -rd out=doc/layout.png -r layout/plot.py

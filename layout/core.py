@@ -197,6 +197,11 @@ assert MID_STRIPE * (LIMIT_MA_PER_UM[2] + LIMIT_MA_PER_UM[3]) >= PEAK_MA / HV_UN
 assert DRAIN_BUS * LIMIT_MA_PER_UM[7] >= PEAK_MA
 
 
+# The Metal2 gate bar of split fingers is 0.44 um wide, a wide line by the kit's rule
+# Mn.e, so the stripe beside it keeps 0.24 um from it, not the plain 0.21 um.
+BAR_SPACE = 0.24
+
+
 def split_fingers(unit, device, below, above, gap=COLLECTOR_GAP):
     """Runs the drain fingers of a MOS PCell down past its Activ into a collector (below
     um tall) and the source fingers up across the gate bar into a stripe (above um
@@ -209,7 +214,7 @@ def split_fingers(unit, device, below, above, gap=COLLECTOR_GAP):
     poly_top = fingers[0].top
     bar = pya.DBox(0.0, poly_top + 0.08, width, poly_top + 0.52)
     collector = pya.DBox(0.0, -gap - below, width, -gap)
-    stripe = pya.DBox(0.0, bar.top + 0.22, width, bar.top + 0.22 + above)
+    stripe = pya.DBox(0.0, bar.top + BAR_SPACE, width, bar.top + BAR_SPACE + above)
 
     # The gate is contacted on the bar over each drain finger's end, so its Metal1
     # islands sit between the source fingers that cross the bar.
@@ -334,6 +339,9 @@ SWITCH_FINGER = 5.5
 # bit 4 conducts at the reset code, so its switch is twice the binary width
 SWITCH_FINGERS = [4, 8, 16, 32, 128]
 BANK_STRIPE = 1.7
+# space from the node stripe down to the tie along each switch, within the 2 um
+# between the stripe and the unit cmim
+SWITCH_TIE_GAP = 0.6
 # the gate bar reaches this far left of the Activ, to the gate resistor
 GATE_REACH = 1.16
 BIT_ORDER = [0, 2, 4, 3, 1]
@@ -437,6 +445,16 @@ def cap_bank(layout):
         reach = min(width, side + 1.2) / 2
         half.rect(METALS[4], centre - reach, cap_top + 0.1, centre + reach, placed["node"].top)
         plates.append((centre, side, cap_top - side))
+
+        # a substrate tie along the switch, under its node stripe, out to the column's
+        # tie: bit 4's Activ is 75 um long, and every part of it must lie within 20 um
+        # of a tie (LU.b)
+        tie_y = placed["node"].bottom - SWITCH_TIE_GAP - 0.8
+        tie_x = body_right + 0.9
+        # its pSD stays 0.44 um from the column tie's (pSD.b), and Metal1 joins the two
+        half.place(pcell(layout, "ptap1", w=f"{snap(tie_x - 0.5 - placed['node'].left):.3f}u", l="0.8u"),
+                   placed["node"].left, tie_y)
+        half.rect(METALS[0], tie_x - 1.2, tie_y + 0.1, tie_x + 0.5, tie_y + 0.7)
 
     # drain: each top plate down to the bus
     bus_top = min(bottom for centre, side, bottom in plates) - 2.0
