@@ -34,6 +34,8 @@ Switch pair and output network
 
 **Drawing the core.** The first layouts failed DRC on Via2 clashes where device stripes reached into the buses, Metal1 and Metal2 pads below minimum area, ThickGateOx spacing between neighbouring bank inverters, a Metal2 endcap at the resistor ends, a TopMetal1 width of 1.6 um against 1.64 um, off-grid shapes from an unsnapped row pitch, and Via3 cuts past a Metal4 pad; each was mended in ``layout/core.py``. LVS first failed where the bank's line-inverter nmos reached vss only through the substrate and where drv_final's two rail buses were separate nets. A first floorplan of the bank put about 200 um of bias wiring on each switch node and gave 39 fF per LSB against 55 fF on the schematic; the resistors now sit beside each switch.
 
+**Rules that the sign-off's DRC run does not report.** The kit's KLayout deck, which the sign-off runs, does not report every case of its spaces beside wide lines (M1.e and Mn.e, and M1.f and Mn.f for lines over 10 um) and of its latch-up tie distances (LU.a and LU.b): run here on small cases of ``tests/cases/rule_layouts.py``, it passed two 0.44 um Metal2 lines 0.22 um apart, a 0.22 um notch between two 0.4 um arms, and a 30 um nmos Activ with a tie at one end only, whose far 10.5 um lie over 20 um from it. ``make rules`` (``tools/layout_rules.py``, part of ``make test``) checks them on every part of each shape of the three drawn blocks. The Metal2 and Metal3 gate bar of the split fingers (the cascode units and the bank switches) is 0.44 um wide, a wide line, so the stripe beside it keeps 0.24 um (``BAR_SPACE``). Bit 4's bank switch has a 75 um Activ, so each bank switch has a substrate tie along its node stripe, joined on Metal1 to its column's tie, which holds every part of its Activ within 20 um of a tie; the tie's pSD keeps 0.44 um from the column tie's (pSD.b).
+
 Gate driver
 -----------
 

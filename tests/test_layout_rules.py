@@ -25,6 +25,7 @@ def layouts(tmp_path_factory):
 
 @pytest.mark.parametrize("name, line", [
     ("m2_wide_close", "m2_wide_close:drc:m2_wide_close/M2.e: 1 at (10.000, 0.550)"),
+    ("m2_two_wide", "m2_two_wide:drc:m2_two_wide/M2.e: 1 at (10.000, 0.550)"),
     ("m2_notch", "m2_notch:drc:m2_notch/M2.e: 1 at (10.000, 0.510)"),
     ("m1_wide_close", "m1_wide_close:drc:m1_wide_close/M1.e: 1 at (10.000, 0.415)"),
     # the part beyond 20 um of the tie's edge at -0.5 um: 19.5 to 30 um

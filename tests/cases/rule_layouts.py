@@ -10,6 +10,8 @@ M1, M2, ACTIV, PSD, NWELL = (8, 0), (10, 0), (1, 0), (14, 0), (31, 0)
 CASES = {
     # Metal2: a 0.44 um line and a 0.2 um line 0.22 um apart over 20 um (M2.e)
     "m2_wide_close": [(M2, 0, 0, 20, 0.44), (M2, 0, 0.66, 20, 0.86)],
+    # two 0.44 um lines 0.22 um apart, as beside the gate bar of split fingers
+    "m2_two_wide": [(M2, 0, 0, 20, 0.44), (M2, 0, 0.66, 20, 1.1)],
     # the same at 0.24 um
     "m2_wide_clear": [(M2, 0, 0, 20, 0.44), (M2, 0, 0.68, 20, 0.88)],
     # the narrow line only 0.9 um long: no run of more than 1 um

@@ -23,7 +23,7 @@ korbal is a 2.44 GHz differential class-E power amplifier hard IP in IHP SG13G2 
 
 ## Results
 
-The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted), and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.86 dBm into 50 ohm, and 16.01 dBm at typical transistors, 85 C and both supply minima, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 292 mW against 200 mW, the driver's rail leaks 39 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.73 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
+The first cut has been carried through the corners, the bond wires, the drawn core and the crossings, and it does not yet meet its specification. switch_pair, cap_bank and drv_final are drawn by `layout/core.py` from the kit's PCells; each passes DRC, LVS and its own row in its kind-analog configuration (cap_bank's bank_lsb excepted) and the kit's rules that `make rules` checks beyond the sign-off's DRC, and the whole-PA benches simulate all three from their extracted netlists. The rest is simulated as schematics with estimated wire loads. At tt the PA gives 16.86 dBm into 50 ohm, and 16.01 dBm at typical transistors, 85 C and both supply minima, but at ss_hot and ss_cold the driver's duty cycle leaves the 2.44 GHz rhythm and the output never settles (the drive bench shows it in 1.5 minutes a corner), PAE is 16% against 25%, DC power is 292 mW against 200 mW, the driver's rail leaks 39 uA at the supply crossing, and a gate left high when RF stops is still cut by the final stage itself (4.73 V on a cascode). Power-down is now sequenced: the driver keeps switching for about 40 ns after en falls while the cascode gates ramp the current down, and the vdd_pa pin no longer rings past the lv rating. The real-number model, the calibration logic and its flow are not written. Every miss, with its best figure and reason, stands in `signoff/pending`; the attempts are in `doc/design_notes.rst` and the review's findings with their status in `doc/design_review.rst`.
 
 Run CI 7e9e3bd is `bash .ci/run` on a clean clone of commit 7e9e3bd, 2026-12-25 from 04:58 UTC (2049 s, as .ci/run printed it), on 8 cores with an empty HOME. pytest passed 45 tests; switch_pair and drv_final ended in SIGNOFF PASS, cap_bank and korbal in SIGNOFF OPEN, with every failing item on `signoff/pending`; the circuit fault (sleep) and the layout fault (LVS) were both caught. The pa bench gives 16.86 dBm at tt (292.3 mW, 16.27% PAE, 143 mW in the driver, 56.3% duty cycle at the switch gates) and 17.59 dBm at ff_hot (385.0 mW, 14.64%, 189 mW, 54.3%); at ss_hot and ss_cold it gives no settled output, so main_corners, pout and pae have no value there. wake gives 45.08 ns at tt and 22.95 ns at ff_hot and no settled output at the slow corners. The chain's peaks, 1.317 V lv (the rail switch's gate-drain voltage in power-down, its gate at vdd) and 2.548 V hv, meet their rows, and both switch gates rest low without RF at ss_cold (0.57 mV). The rail switch's gate driver now has a 24 um rppd ahead of it (60 um in run CI 5484ac7), so that the driver rail is up before the taper's first-stage bias drains at wake; that took the wake at tt from 55.74 to 45.08 ns and, through wake at ss, -40 C and both supply maxima, the first-stage nmos from 1.350 to within its rating (`doc/crossings.rst`). signoff reads the three out_of_reach records of the locked pae row as file paths and reports the row as an error; it stays pending with a reason that starts with 'tool:'.
 
@@ -79,7 +79,7 @@ Output power at ss_hot and ss_cold (vdd_pa 0.95 V, code 16) is the design's prin
 
 ## Planted faults
 
-Two faults are planted by signoff in a copy of the project: `tests/faults/divider_enable_on_en.patch`, the cascode divider's enable pmos wired to en instead of its inverse, which the sleep row catches (`signoff/korbal.toml`), and `tests/faults/bank_bits_swapped.patch`, bank bits 0 and 1 wired to each other's code tracks in the layout script, which LVS of cap_bank catches (`signoff/cap_bank.toml`). The faults on the model's figures and on the logic wait for those parts.
+Two faults are planted by signoff in a copy of the project: `tests/faults/divider_enable_on_en.patch`, the cascode divider's enable pmos wired to en instead of its inverse, which the sleep row catches (`signoff/korbal.toml`), and `tests/faults/bank_bits_swapped.patch`, bank bits 0 and 1 wired to each other's code tracks in the layout script, which LVS of cap_bank catches (`signoff/cap_bank.toml`). A third, `tests/faults/bank_switch_ties_removed.patch`, takes the substrate ties away from along the bank switches in a copy of the layout script; pytest draws that copy's cap_bank and `tools/layout_rules.py` must report LU.b at the middle of bit 4's switch in each half. The faults on the model's figures and on the logic wait for those parts.
 
 ## Run time
 
@@ -112,7 +112,7 @@ make sim     # extracts the core, then pa at tt with its mismatch samples, print
 make test    # pytest, the whole sign-off run, then signoff/pending
 ```
 
-`bash .ci/run` installs the packages that the project uses (Debian's python3 and make, then numpy and pytest in `build/venv`) and calls `make test`, which draws and extracts the core (`make layout`, `make extracted`), runs the drawn blocks' configurations beside the whole PA's, and prints `signoff/pending`. Outside CI, `make crossings` and `make mismatch` run the crossings (with the wake from power-down at every crossing of temperature and both supplies) and the comparator's mismatch at the slow and fast corners, `make stage` runs the output stage against the output cmim, and `make layout-plot` redraws `doc/layout.png`. `make sizing` prints the class-E and balun tables of `design/sizing.py`. After a whole run, `make results` prints the results table below and `make plots` redraws the datasheet's plots (`doc/pa_waveforms.png`, `doc/wake.png`, generated by `doc/plots.py`, which needs matplotlib).
+`bash .ci/run` installs the packages that the project uses (Debian's python3 and make, then numpy and pytest in `build/venv`) and calls `make test`, which draws the core (`make layout`), checks the kit's layout rules that the sign-off's DRC does not report (`make rules`), extracts the core (`make extracted`), runs the drawn blocks' configurations beside the whole PA's, and prints `signoff/pending`. Outside CI, `make crossings` and `make mismatch` run the crossings (with the wake from power-down at every crossing of temperature and both supplies) and the comparator's mismatch at the slow and fast corners, `make stage` runs the output stage against the output cmim, and `make layout-plot` redraws `doc/layout.png`. `make sizing` prints the class-E and balun tables of `design/sizing.py`. After a whole run, `make results` prints the results table below and `make plots` redraws the datasheet's plots (`doc/pa_waveforms.png`, `doc/wake.png`, generated by `doc/plots.py`, which needs matplotlib).
 
 ## Layout of the project
 
@@ -122,9 +122,10 @@ make test    # pytest, the whole sign-off run, then signoff/pending
 | `benches/` | plain ngspice decks, one a bench, with `harness.spice` (the bench conventions) and `measure.py` (Fourier power, settling, device peaks) |
 | `design/` | `sizing.py` (Sokal's equations and the balun's transformed load), and the configurations run outside CI: `crossings.toml` and `stage.toml` |
 | `layout/` | `core.py`, which draws switch_pair, cap_bank and drv_final from the kit's PCells, and `plot.py`, which draws `doc/layout.png` |
+| `tools/layout_rules.py` | the kit's spaces beside wide lines (M1.e, M1.f, Mn.e, Mn.f) and latch-up tie distances (LU.a, LU.b) on every part of the drawn core (`make rules`) |
 | `tools/fold_extracted.py` | folds Magic's extracted fingers back into the schematic's units for simulation |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
-| `tests/` | pytest for the sizing, measurement, loop-gain and folding scripts; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
+| `tests/` | pytest for the sizing, measurement, loop-gain, folding and layout-rule scripts; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
 | `tools/results_table.py` | the README's results table from a run's `values.csv` |
 | `doc/` | datasheet, design notes, design review table, crossings and mismatch record, and the datasheet's plots with their generators |
 
