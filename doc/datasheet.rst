@@ -62,7 +62,7 @@ Calibration samples the output envelope, moves the code, and compares the new en
 Performance
 -----------
 
-Figures from run CI 7e9e3bd (``bash .ci/run`` on a clean clone of commit 7e9e3bd): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, and vss ideal, as a down-bonded, low-inductance ground must be (a bond wire in the ground return is not covered), code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
+Figures from run CI fccaf13 (``bash .ci/run`` on a clean clone of commit fccaf13): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, and vss ideal, as a down-bonded, low-inductance ground must be (a bond wire in the ground return is not covered), code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ Figures from run CI 7e9e3bd (``bash .ci/run`` on a clean clone of commit 7e9e3bd
      - 292.3
      - no value
      - no value
-     - 385.0
+     - 384.9
      - at most 200 at tt
    * - Driver's share of DC power (mW)
      - 143
@@ -155,7 +155,7 @@ Figures from run CI 7e9e3bd (``bash .ci/run`` on a clean clone of commit 7e9e3bd
      - 
      - 
      - 
-     - 1.317 / 2.548
+     - 1.317 / 2.547
      - 1.32 / 3.63
    * - Power-down current (uA)
      - 
@@ -170,9 +170,9 @@ Figures from run CI 7e9e3bd (``bash .ci/run`` on a clean clone of commit 7e9e3bd
      -
      - 0.7 (own row)
 
-Over ten mismatch samples at tt the second harmonic is 33.04 to 55.24 dB below the fundamental, 33.04 dB at worst (sample 2). One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
+Over ten mismatch samples at tt the second harmonic is 33.04 to 55.32 dB below the fundamental, 33.04 dB at worst (sample 2). One calibration step on transistors at tt (code 16 to 24) does not yet work: the calstep bench samples the envelope before it has settled, and both comparator decisions favoured code 24, which gives less output power than code 16.
 
-With en high and no RF, both switch gates rest low at ss_cold (0.57 mV) but one rests at 1.25 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.73 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.317 V, is the driver rail switch's gate at vdd against its discharged rail. Through wake from power-down every device stays within its rating at every crossing of temperature and both supplies on the three processes, and with the passives against the transistors (at most 1.318 V lv and 3.258 V hv, runs crossings-77428d8 and wake-sweep-4f939c4, ``doc/crossings.rst``). At those crossings power-down current reaches 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (run crossings-77428d8).
+With en high and no RF, both switch gates rest low at ss_cold (0.57 mV) but one rests at 1.25 V at ff_hot. When RF stops at ff_hot, a cascode sees 4.72 V, above its rating; the turn-off is not soft yet, so RF should not be stopped while en is high. When en falls with RF running, the driver keeps switching for about 40 ns while the cascode bias ramps the output stage's current down, and only then stops and opens its rail; RF may keep running through power-down. Over that sequence the largest lv figure, 1.317 V, is the driver rail switch's gate at vdd against its discharged rail. Through wake from power-down every device stays within its rating at every crossing of temperature and both supplies on the three processes, and with the passives against the transistors (at most 1.318 V lv and 3.258 V hv, runs crossings-77428d8 and wake-sweep-4f939c4, ``doc/crossings.rst``). At those crossings power-down current reaches 39.1 uA at vdd 1.08 V with vdd_pa 1.1 V (run crossings-77428d8).
 
 Plots
 -----
