@@ -342,6 +342,8 @@ BANK_STRIPE = 1.7
 # space from the node stripe down to the tie along each switch, within the 2 um
 # between the stripe and the unit cmim
 SWITCH_TIE_GAP = 0.6
+# each column's substrate tie stands this far right of its body
+COLUMN_TIE_GAP = 0.9
 # the gate bar reaches this far left of the Activ, to the gate resistor
 GATE_REACH = 1.16
 BIT_ORDER = [0, 2, 4, 3, 1]
@@ -450,7 +452,7 @@ def cap_bank(layout):
         # tie: bit 4's Activ is 75 um long, and every part of it must lie within 20 um
         # of a tie (LU.b)
         tie_y = placed["node"].bottom - SWITCH_TIE_GAP - 0.8
-        tie_x = body_right + 0.9
+        tie_x = body_right + COLUMN_TIE_GAP
         # its pSD stays 0.44 um from the column tie's (pSD.b), and Metal1 joins the two
         half.place(pcell(layout, "ptap1", w=f"{snap(tie_x - 0.5 - placed['node'].left):.3f}u", l="0.8u"),
                    placed["node"].left, tie_y)
@@ -476,7 +478,7 @@ def cap_bank(layout):
     for bit, left, centre, body_right in columns:
         mid = MID_SIDE[bit]
         top.place(pcell(layout, "cmim", w=f"{mid}u", l=f"{mid}u"), centre - mid / 2, -mid / 2)
-        tie_x = body_right + 0.9
+        tie_x = body_right + COLUMN_TIE_GAP
         tie = pcell(layout, "ptap1", w="1u", l=f"{2 * (-bus_top - 1.0):.3f}u")
         top.place(tie, tie_x, bus_top + 1.0)
         top.stack(1, 5, pya.DBox(tie_x + 0.08, -0.9, tie_x + 0.92, 0.9))

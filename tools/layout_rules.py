@@ -18,7 +18,8 @@ DBU_UM = 0.001
 METAL = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 
-# name: (metals, space, wider than, parallel run more than), in um
+# suffix: (space, wider than, each for Metal1 and for Metal2 to Metal5; parallel run
+# more than), in um
 SPACE_RULES = {
     "e": ({"M1": 0.22, "Mn": 0.24}, {"M1": 0.3, "Mn": 0.39}, 1.0),
     "f": ({"M1": 0.6, "Mn": 0.6}, {"M1": 10.0, "Mn": 10.0}, 10.0),
@@ -42,6 +43,7 @@ def wide_spaces(metal, space, wider, run):
     """Gaps under space between any two edges of metal (notches too) that face each
     other over more than run, where at least one edge bounds a part wider than wider."""
     half = um(wider) / 2
+    # grown by one database unit, so that an edge on its boundary counts as inside
     wide = metal.sized(-half).sized(half).sized(1)
     pairs = metal.space_check(um(space), False, pya.Region.Euclidian, None, um(run) + 1, None)
     found = []
