@@ -62,7 +62,7 @@ Calibration samples the output envelope, moves the code, and compares the new en
 Performance
 -----------
 
-Figures from run CI fccaf13 (``bash .ci/run`` on a clean clone of commit fccaf13): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, and vss ideal, as a down-bonded, low-inductance ground must be (a bond wire in the ground return is not covered), code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
+Figures from run CI 4ad7b1c (``bash .ci/run`` on a clean clone of commit 4ad7b1c): switch_pair, cap_bank and drv_final extracted, the rest schematics, bond wires of 1 nH on both supplies, and vss ideal, as a down-bonded, low-inductance ground must be (a bond wire in the ground return is not covered), code 16 unless noted. Limits are the specification's; a figure that misses its limit is pending. "no value" means that the bench's output did not settle within its run, which measure.py refuses.
 
 .. list-table::
    :header-rows: 1
